@@ -1,0 +1,47 @@
+# Marnow build
+
+COSIM := build/cosim
+RTL   := logic/sar_cosim.sv logic/sar.sv
+
+.PHONY: all cosim link test check skew clean
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+all: cosim
+
+cosim: $(COSIM)/sar_cosim.so
+
+# vlnggen names its output after a .v source and finds none among .sv files,
+# so it leaves .so and _obj_dir in the folder it runs in, and we rename the
+# library. It exits with 0 after a failed compile, so the rename is the check.
+# Flags from the caller's environment are dropped to keep the build as shipped.
+# --x-initial-edge makes a reset that is low from time zero act before the
+# first clock edge, as it would in an event-driven simulator.
+$(COSIM)/sar_cosim.so: $(RTL) Makefile
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && env -u MAKEFLAGS -u MFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OBJCACHE \
+	    ngspice vlnggen -- --x-initial-edge --top-module sar_cosim $(abspath $(RTL))
+	mv $(COSIM)/.so $@
+
+clean:
+	rm -rf build
+
+# main job: the link bench at the typical corner
+link: cosim
+	signoff sim signoff/marnow.toml link --corner tt
+
+# unit tests of the measurement package
+test:
+	python3 -m pytest -q tests
+
+# everything CI runs: build, tests, sign-off of every configuration, open items
+check: cosim test
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# trim at both ends of the stated clock skew between the macros; results go in doc/runs
+skew: cosim
+	signoff sim signoff/marnow.toml trim --corner tt --at skew_ns=-0.5,0.5

@@ -1,0 +1,62 @@
+* Marnow swing bench: lane 0's far end after calibration, both polarities
+.include ../circuits/link.spice
+
+.param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
+.param T={tclk_ns*1n} tstop={39.6*T}
+* ones are driven in cycle 37 and zeros in cycle 38, sampled 2 % of a cycle before the receive clock falls
+.param tone={38*T+skew_ns*1n-0.02*T} tzero={39*T+skew_ns*1n-0.02*T}
+
+.include fixture.spice
+
+* every lane alternates, ones in odd cycles, moving a quarter cycle after each rising edge
+vdat0 dsrc0 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
+vdat1 dsrc1 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
+vdat2 dsrc2 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
+vdat3 dsrc3 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
+
+.csparam vmid={vmid}
+.csparam cline={cline}
+.csparam vhalf={vdd/2}
+.csparam tone={tone}
+.csparam tzero={tzero}
+.csparam tres1={38.5*T-50p}
+.csparam tres0={39.5*T-50p}
+.csparam tcode={tstop-T}
+
+.tran 50p {tstop}
+.control
+run
+let dfar = v(xlink.t0f) - v(xlink.c0f)
+let cmfar = (v(xlink.t0f) + v(xlink.c0f))/2
+let dnear = v(xlink.t0n) - v(xlink.c0n)
+meas tran tdone when v(done)=$&vhalf rise=1
+meas tran sone find dfar at=$&tone
+meas tran szero find dfar at=$&tzero
+meas tran cone find cmfar at=$&tone
+meas tran czero find cmfar at=$&tzero
+meas tran rfar1 find dfar at=$&tres1
+meas tran rnear1 find dnear at=$&tres1
+meas tran rfar0 find dfar at=$&tres0
+meas tran rnear0 find dnear at=$&tres0
+let code = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf)
+meas tran cal_code find code at=$&tcode
+
+* the worse polarity is the one farther from 300 mV
+let one = 1000*sone
+let zero = -1000*szero
+let worse = abs(one-300) gt abs(zero-300) ? one : zero
+let cmworst = 1000*(abs(cone-vmid) gt abs(czero-vmid) ? cone-vmid : czero-vmid)
+let rest = vector(4)
+let rest[0] = abs(rfar1)
+let rest[1] = abs(rnear1)
+let rest[2] = abs(rfar0)
+let rest[3] = abs(rnear0)
+let residual = 1000*vecmax(rest)
+echo "line_scale = $&cline"
+echo "swing_mv = $&worse"
+echo "swing_one_mv = $&one"
+echo "swing_zero_mv = $&zero"
+echo "cm_mv = $&cmworst"
+echo "residual_mv = $&residual"
+.endc
+.end

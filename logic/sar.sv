@@ -1,0 +1,72 @@
+// Start-up trim of the swing detector's leg code. After reset the pattern is
+// selected on every lane and two four-bit successive-approximation searches run
+// from code 8, the first with lane 0 driving ones and the second with zeros and
+// the reference swapped, so that the comparator's decision is read inverted.
+// Each bit takes two cycles because a trial code reaches the drive at the next
+// rising edge and its decision is read at the one after, and the final code is
+// the mean of the two results, rounded up.
+
+module sar (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic [3:0] code,
+  output logic       sel,
+  output logic       pat,
+  output logic       swap,
+  output logic       done
+);
+
+  logic [3:0] trial;
+  logic       decision_due;
+  logic [3:0] ones_code;
+
+  logic       keep;
+  logic [3:0] decided;
+  logic [4:0] sum;
+
+  // The swing falls as the code rises, so a swing above target keeps the
+  // trial bit. With swap high the comparator's sense is reversed.
+  assign keep    = cmp ^ swap;
+  assign decided = keep ? code : code & ~trial;
+  assign sum     = {1'b0, ones_code} + {1'b0, decided} + 5'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code         <= 4'd8;
+      trial        <= 4'b1000;
+      decision_due <= 1'b0;
+      ones_code    <= 4'd0;
+      sel          <= 1'b1;
+      pat          <= 1'b1;
+      swap         <= 1'b0;
+      done         <= 1'b0;
+    end else if (!done) begin
+      decision_due <= !decision_due;
+
+      if (decision_due) begin
+        if (trial != 4'b0001) begin
+          trial <= trial >> 1;
+          code  <= decided | (trial >> 1);
+
+        // ones search finished
+        end else if (!swap) begin
+          ones_code <= decided;
+          trial     <= 4'b1000;
+          code      <= 4'd8;
+          pat       <= 1'b0;
+          swap      <= 1'b1;
+
+        // zeros search finished
+        end else begin
+          code <= sum[4:1];
+          sel  <= 1'b0;
+          pat  <= 1'b1;
+          swap <= 1'b0;
+          done <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Marnow measurement code, run by the benches' post scripts."""
