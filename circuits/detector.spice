@@ -109,11 +109,12 @@ XCl25 pu1 y2 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 XCl26 pu2 y2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 XCl27 pu3 y2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
 
-* ones race: PMOS pair (inputs sit below mid-supply after the kick), NMOS mirror
-* n1 rises once x1 climbs past y1; W*L of 3 um2 keeps the race offset near 5 mV
+* ones race: low-threshold PMOS pair, since at ss_cold a standard PMOS with its gate near
+* 0.8 V and 1.62 V on its source hardly conducts; diode and cross-coupled NMOS load
+* n1 rises once x1 climbs past y1; W*L of 2.1 um2 for a race offset near 5 mV
 XMt1 s1 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMa1 m1 x1 s1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb1p n1 y1 s1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMa1 m1 x1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMb1p n1 y1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMm1a m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMm1b n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMx1a m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -140,8 +141,8 @@ XMo1q out rdyb o1m vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=
 
 * zeros race, the same on y2 against x2
 XMt2 s2 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMa2 m2 y2 s2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb2p n2 x2 s2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMa2 m2 y2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMb2p n2 x2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMm2a m2 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMm2b n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMx2a m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

@@ -70,10 +70,31 @@ Calibration comparator read the common mode as swing
 ----------------------------------------------------
 In the first whole link the calibration settled five codes away from the sweep's best code
 (trim at tt, code 5 against 10): the four-input StrongARM decided near 360 mV instead of
-300 mV, in both polarities. At ss_cold a plain low-threshold pair has only about 0.21 V of
-overdrive, so 300 mV almost switches it and its gain follows the common mode. Fix: 3.7 kOhm of
-poly source degeneration in each pair, 0.45 pF on each reference input against kickback through
-the 1 kOhm source, and the driver balance above.
+300 mV, in both polarities. Two causes were found. The comparator's input sources float up
+while it precharges, and the charge they push back through the gates raised lane 0's common
+mode by 45 mV during the drive (scratch, 3 to 4 uA out of each input), which a pair with only
+0.21 V of overdrive at ss_cold reads as swing. And the 0.45 pF hold capacitors on the reference
+made the reference stiffer against kickback than the far end of the line is. Fixes: 3.7 kOhm of
+poly source degeneration in each pair; the StrongARMs now evaluate for about 3.3 ns from the
+falling edge (smpgen) and precharge while the far-end equalizers are on; the driver's pull-up
+was widened again to balance the charge that the equalizers and the detector ties pull off the
+line as they open; the reference hold capacitors are 0.13 pF.
+
+Still open: in the whole link the comparator decides near 370 mV at tt (scratch probe of the
+calibration, swing 362 mV read as below the reference and 381 mV as above). At the moment the
+StrongARMs start, lane 0's far-end differential drops by about 9 % as the receiver and the
+comparator draw their gate charge from a line whose far end offers only its last sections
+within the decision time, and a further error of about 14 % has not been traced. The
+calibrated swing is therefore some 70 to 100 mV high, and rows swing, swing_mismatch,
+swing_skew and cal_code_error are open.
+
+Race comparator starved at ss_cold
+----------------------------------
+At ss_cold the race inputs sit near 0.8 V with 1.62 V on the tail, and a standard PMOS pair
+hardly conducted: the race never tripped, CON fell only with the clock and the swing no longer
+followed the code (sign-off run, trim at ss_cold, 344 mV at code 0 and 342 mV at code 15).
+Fix: low-threshold PMOS pairs, 6 x 0.35 um; the race then trips 0.5 ns after its inputs cross
+at ss_cold (scratch).
 
 ngspice control language
 ------------------------
@@ -86,3 +107,17 @@ ngspice cuts the truncation-error tolerance to 1 whenever an XSPICE device is pr
 print step of 20 ps also capped the time step, so a whole-link cycle took over 5 CPU seconds.
 ``xtrtol=7`` keeps the usual tolerance, and a 50 ps print step changed the swing by 0.5 mV
 (scratch) at half the time.
+
+Open: load dependence of the calibrated swing
+---------------------------------------------
+The detector's threshold is set by charge, but about 0.4 ns passes at tt from the threshold
+crossing to CON falling, and the line keeps charging at the slew of the moment. At code 0 the
+far-end swing is 547 mV at 0.5x load and 371 mV at 2x (scratch), so the sixteen codes, at about
+17 mV a step, only just cover 0.5x to 2x at tt. The step is above the plan's 15 mV.
+
+Open: power
+-----------
+The first whole link takes 669 uW at tt against 400 uW (sign-off run). The largest consumers
+measured in scratch were the detector (about 180 uW, mostly the plate drivers that switch 90 fF
+of base capacitance and the code legs each edge), the receive macro with four StrongARMs
+(170 uW) and the drivers (80 uW).
