@@ -1,9 +1,9 @@
 * Marnow equalize pulse generator
 .subckt eqgen clk eq vdd vss
-* eq = NOR(clk, delayed clk): off as soon as the clock rises, on about 1 ns after it falls,
+* eq = NOR(clk, delayed clk): off as soon as the clock rises, on about 1.8 ns after it falls at tt,
 * late enough that both StrongARMs have latched with 0.5 ns of skew between the macros
 
-* delay chain, long channels and gate loads for about 0.25 ns a stage at tt
+* delay chain, long channels and gate loads for about 0.45 ns a stage at tt
 XMd1n d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd1p d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
