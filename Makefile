@@ -3,7 +3,7 @@
 COSIM := build/cosim
 RTL   := logic/sar_cosim.sv logic/sar.sv
 
-.PHONY: all cosim link test check skew clean
+.PHONY: all cosim link test check skew loads clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -41,6 +41,10 @@ check: cosim test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# trim with half and twice the nominal line capacitance, for the end codes' swing; results go in doc/runs
+loads: cosim
+	signoff sim signoff/marnow.toml trim --corner tt --at cline=0.5,2
 
 # trim at both ends of the stated clock skew between the macros; results go in doc/runs
 skew: cosim

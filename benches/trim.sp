@@ -30,11 +30,13 @@ xsrx rclk st sc st1f sc1f st2f sc2f st3f sc3f 0 sretf vrefp vrefn sq0 sq1 sq2 sq
 csret sretn 0 5f
 
 .csparam vhalf={vdd/2}
+.csparam cline={cline}
 
 .tran 50p {tstop}
 .control
 run
 meas tran tdone when v(done)=$&vhalf rise=1
+echo "line_scale = $&cline"
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat v(clk) v(rclk) v(st) v(sc) v(sk0) v(sk1) v(sk2) v(sk3) v(spat) v(code0) v(code1) v(code2) v(code3) v(done) v(rst_n)

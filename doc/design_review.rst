@@ -42,8 +42,8 @@ Serious findings
      - serious
      - The detector trips on a threshold set by charge, so the code sets a voltage, not a time.
        What remains load-dependent is the slew times the 0.4 ns from threshold to CON.
-     - trim bench ``swing_code0_mv`` and ``swing_code15_mv`` at 0.5x and 2x load (row ``swing``
-       runs all three loads).
+     - trim bench ``swing_code0_mv`` and ``swing_code15_mv`` at 0.5x and 2x load, ``make loads``,
+       recorded in ``doc/runs/loads.md``.
    * - R5
      - The calibration comparator reads a common-mode difference between line and reference as
        swing.

@@ -60,7 +60,8 @@ make check     # the tests: cosimulation library, pytest, signoff run on every c
 ```
 
 `.ci/run` installs the packages and runs `make check`. `make skew` runs the trim bench with the
-receive clock 0.5 ns early and late.
+receive clock 0.5 ns early and late, and `make loads` at half and twice the nominal line
+capacitance; their results are recorded in doc/runs/.
 
 ## Interface
 
