@@ -111,7 +111,7 @@ XCl27 pu3 y2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
 
 * ones race: low-threshold PMOS pair, since at ss_cold a standard PMOS with its gate near
 * 0.8 V and 1.62 V on its source hardly conducts; diode and cross-coupled NMOS load
-* n1 rises once x1 climbs past y1; W*L of 2.1 um2 for a race offset near 5 mV
+* n1 rises once x1 climbs past y1; each input device is 2.1 um2 (race offset not yet simulated)
 XMt1 s1 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMa1 m1 x1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMb1p n1 y1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -73,7 +73,7 @@ capacitance; their results are recorded in doc/runs/.
 | done | transmit | out | high once the calibration has finished |
 | code0 to code3 | transmit | out | calibrated detector code |
 | clk | receive | in | system clock at the accelerator end, within 0.5 ns of the transmit clock |
-| q0 to q3 | receive | out | received data, valid from about 0.5 ns after the falling edge for a cycle |
+| q0 to q3 | receive | out | received data, set by the StrongARMs shortly after the falling edge and held for a cycle |
 | vrefp, vrefn | receive | in | calibration reference, mid-supply plus and minus 150 mV |
 | vmid | both | in | mid-supply, half the supply |
 
