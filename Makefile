@@ -3,7 +3,7 @@
 COSIM := build/cosim
 RTL   := logic/sar_cosim.sv logic/sar.sv
 
-.PHONY: all cosim link test check skew loads clean
+.PHONY: all cosim link test check skew loads crossings clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -37,7 +37,7 @@ test:
 	python3 -m pytest -q tests
 
 # everything CI runs: build, tests, sign-off of every configuration, open items
-check: cosim test
+check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -49,3 +49,18 @@ loads: cosim
 # trim at both ends of the stated clock skew between the macros; results go in doc/runs
 skew: cosim
 	signoff sim signoff/marnow.toml trim --corner tt --at skew_ns=-0.5,0.5
+
+# each block's shortest bench at the corner crossings, outside CI; results go in doc/runs
+CROSSINGS := ss_hot ff_low_hot ss_cold_fast_rc
+crossings: cosim
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossing/marnow_crossing.toml detector --corner $$corner || status=1; \
+	  signoff sim crossing/marnow_crossing.toml equalize --corner $$corner --at cline=2 || status=1; \
+	  signoff sim crossing/marnow_crossing.toml calcomp --corner $$corner --at cline=2 || status=1; \
+	  signoff sim crossing/marnow_crossing.toml rx_offset --corner $$corner || status=1; \
+	done; exit $$status
+
+# drawn core cells into build/layout/CELL.gds, from the kit's device generators in Magic
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl < /dev/null

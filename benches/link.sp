@@ -4,12 +4,13 @@
 .include stimulus/prbs.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
-.param T={tclk_ns*1n} data_start=16 tstop={86*T}
+.param T={tclk_ns*1n} data_start=16 tstop={84*T}
 .csparam vhalf={vdd/2}
 .csparam tcode={tstop-T}
 
 .tran 50p {tstop}
 .control
+set num_threads=1
 run
 meas tran tdone when v(done)=$&vhalf rise=1
 let code = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf)

@@ -2,9 +2,10 @@
 .include ../circuits/link.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
-.param T={tclk_ns*1n} tstop={39.6*T}
-* ones are driven in cycle 37 and zeros in cycle 38, sampled 2 % of a cycle before the receive clock falls
-.param tone={38*T+skew_ns*1n-0.02*T} tzero={39*T+skew_ns*1n-0.02*T}
+.param T={tclk_ns*1n} tstop={19.6*T}
+* the calibration ends at cycle 16; ones are driven in cycle 17 and zeros in cycle 18, sampled 2 % of a
+* cycle before the receive clock falls
+.param tone={18*T+skew_ns*1n-0.02*T} tzero={19*T+skew_ns*1n-0.02*T}
 
 .include fixture.spice
 
@@ -19,12 +20,17 @@ vdat3 dsrc3 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
 .csparam vhalf={vdd/2}
 .csparam tone={tone}
 .csparam tzero={tzero}
-.csparam tres1={38.5*T-50p}
-.csparam tres0={39.5*T-50p}
+.csparam tres1={18.5*T-50p}
+.csparam tres0={19.5*T-50p}
 .csparam tcode={tstop-T}
+.csparam trise1={17.5*T-0.1*T}
+.csparam trise0={18.5*T-0.1*T}
+.csparam tfall1={18*T}
+.csparam tfall0={19*T}
 
 .tran 50p {tstop}
 .control
+set num_threads=1
 run
 let dfar = v(xlink.t0f) - v(xlink.c0f)
 let cmfar = (v(xlink.t0f) + v(xlink.c0f))/2
@@ -38,6 +44,9 @@ meas tran rfar1 find dfar at=$&tres1
 meas tran rnear1 find dnear at=$&tres1
 meas tran rfar0 find dfar at=$&tres0
 meas tran rnear0 find dnear at=$&tres0
+* the drive's end against the falling edge in both measured cycles
+meas tran tcut1 when v(xlink.xtx.xcore.con)=$&vhalf fall=1 td=$&trise1
+meas tran tcut0 when v(xlink.xtx.xcore.con)=$&vhalf fall=1 td=$&trise0
 let code = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf)
 meas tran cal_code find code at=$&tcode
 
@@ -58,5 +67,7 @@ echo "swing_one_mv = $&one"
 echo "swing_zero_mv = $&zero"
 echo "cm_mv = $&cmworst"
 echo "residual_mv = $&residual"
+let margin = 1e9*((tfall1 - tcut1) lt (tfall0 - tcut0) ? tfall1 - tcut1 : tfall0 - tcut0)
+echo "trip_margin_ns = $&margin"
 .endc
 .end

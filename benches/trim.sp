@@ -24,9 +24,9 @@ xsk0 sk00 0 0 vddb vddb sk0 sky130_fd_sc_hd__buf_2
 xsk1 sk10 0 0 vddb vddb sk1 sky130_fd_sc_hd__buf_2
 xsk2 sk20 0 0 vddb vddb sk2 sky130_fd_sc_hd__buf_2
 xsk3 sk30 0 0 vddb vddb sk3 sky130_fd_sc_hd__buf_2
-xstx clk 0 0 0 0 vddb spat sk0 sk1 sk2 sk3 st0n sc0n st1n sc1n st2n sc2n st3n sc3n sckl vmidt vdd 0 txcore
-xsbus st0n sc0n st1n sc1n st2n sc2n st3n sc3n st sc st1f sc1f st2f sc2f st3f sc3f sretn sretf sswpn sswpf 0 bus
-xsrx rclk st sc st1f sc1f st2f sc2f st3f sc3f 0 sretf vrefp vrefn sq0 sq1 sq2 sq3 vmidr vdd 0 rxmacro
+xstx clk 0 0 0 0 vddb spat sk0 sk1 sk2 sk3 st0n sc0n st1n sc1n st2n sc2n st3n sc3n sckl vmidt vdd vdd vdd vdd vdd 0 txcore
+xsbus st0n sc0n st1n sc1n st2n sc2n st3n sc3n st sc st1f sc1f st2f sc2f st3f sc3f sretn sretf 0 sswpf 0 bus
+xsrx rclk st sc st1f sc1f st2f sc2f st3f sc3f 0 sretf vrefp vrefn sq0 sq1 sq2 sq3 vmidr vdd vdd vdd vdd 0 rxmacro
 csret sretn 0 5f
 
 .csparam vhalf={vdd/2}
@@ -34,6 +34,7 @@ csret sretn 0 5f
 
 .tran 50p {tstop}
 .control
+set num_threads=1
 run
 meas tran tdone when v(done)=$&vhalf rise=1
 echo "line_scale = $&cline"

@@ -1,72 +1,89 @@
 * Marnow calibration comparator
-.subckt calcomp smp inp inn refp refn dec vdd vss
+.subckt calcomp trk smp inp inn refp refn dec vdd vss
 
-* signal pair
-XM1 xa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vt for about 0.2 V overdrive at ss_cold, 4 um2 for about 4 mV pair offset
-XM2 xb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
+* switch gate
+XMg1 trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMg2 trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a fast rise, which opens the PMOS switches and starts the share
 
-* reference pair, crossed so that dec follows (inp - inn) - (refp - refn)
-XM3 xa refn s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
-XM4 xb refp s4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
+* sampling switches, open from the falling edge of trk
+* Inputs sit 150 mV either side of mid-supply, so at ss_cold each one needs the
+* device of the other polarity. The NMOS halves open first, straight from trk.
+XMs1n inp trk hp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, its charge lands equally on signal and reference
+XMs1p inp trkb hp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shortest low-vt PMOS
+XMs2n inn trk hn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
+XMs2p inn trkb hn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
+XMs3n refp trk hrp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
+XMs3p refp trkb hrp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
+XMs4n refn trk hrn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
+XMs4p refn trkb hrn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
 
-* reference hold capacitors
-* The reference arrives through about 1 kohm and would otherwise take the
-* full kickback of its pair at every sample. The far end of the line offers
-* only its last sections within the decision time, so the hold capacitors
-* are sized near that, not near the whole line.
-XC1 vss refp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF; in the whole link 0.45 pF read 30 mV more swing as the reference
-XC2 vss refn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches XC1
+* hold capacitors
+XC1 hp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF, twice the gates behind it so that the channel they draw at evaluation costs little overdrive
+XC2 hn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XC1
+XC3 hrp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XC1
+XC4 hrn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XC1
 
-* source degeneration
-* At ss_cold the low-vt inputs keep only about 0.2 V of overdrive, so 300 mV
-* nearly switches a plain pair and its gain follows the common mode. About
-* 3.7 kohm in each source keeps the pairs linear, which cuts the error for a
-* 10 mV common-mode step between signal and reference by about 2.5x.
-XR1 s1 tsig vss sky130_fd_pr__res_high_po w=1 l=10 $ 10 um2 for 0.7 % matching
-XR2 s2 tsig vss sky130_fd_pr__res_high_po w=1 l=10 $ matches XR1
-XR3 s3 tref vss sky130_fd_pr__res_high_po w=1 l=10 $ matches XR1
-XR4 s4 tref vss sky130_fd_pr__res_high_po w=1 l=10 $ matches XR1
+* charge sharing
+* Once the switches are open, each signal capacitor is shorted to the opposite
+* reference capacitor. Each side of the StrongARM then holds the mean of one signal
+* and one reference sample, (inp + refn)/2 against (inn + refp)/2, so the decision
+* is a balanced one near mid-supply and the common mode of the line cancels. The
+* NMOS turn on only above trkb = Vin + Vt, after the PMOS switches are off. The
+* shorts also leave the two signal capacitors within a few mV of each other, so
+* they return almost no differential charge to the line when tracking starts again.
+XMq1 hp trkb hrn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ with the tail delay, keeps the trip within 2.5 mV for 35 mV of common mode
+XMq2 hn trkb hrp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches XMq1
 
-* tails
-XM5 tsig smp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small next to the degeneration
-XM6 tref smp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM5
+* inputs
+XM1 xa hp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 2.4 um2; with XM9 the trip's sigma is about 8.5 mV at the line
+XM2 xb hn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ matches XM1
+XM3 xa hrn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ matches XM1
+XM4 xb hrp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ matches XM1
+
+* tail
+* The tail is held high while tracking, so the four gates are off and show equal
+* capacitance while they share. A gate left in weak inversion on the high side
+* weighted the share and moved the trip by about 4 mV for 35 mV of common mode.
+XMtp vdd trk tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges only to a threshold below vdd, which keeps the pair off for less charge
+XRt smp tgate vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kohm on the tail gate, lets the share go on before the pair draws current
+XM5 tail tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate for the delay resistor
 
 * cross-coupled latch
-XM7 oa ob xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ longer than minimum to keep latch offset low at the input
-XM8 ob oa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM7
-XM9 oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same length as the NMOS pair for matching
-XM10 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM9
+XM9 oa ob xa vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ at 1 um its offset reached the line about as strongly as the input pair's
+XM10 ob oa xb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches XM9
+XM11 oa ob vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low vt to regenerate at ss_cold, smallest because its offset hardly reaches the line
+XM12 ob oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XM11
 
 * precharge
-XM11 oa smp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the outputs well inside half a cycle
-XM12 ob smp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM11
-XM13 xa smp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the last decision from the inner nodes
-XM14 xb smp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM13
+XM13 oa smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM14 ob smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM15 xa smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM16 xb smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * isolation inverters
 * The latch hangs off these so that its stored state never loads oa and ob
 * unevenly, which would add hysteresis.
-XM15 sa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on oa
-XM16 sa oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
-XM17 sb ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XM15
-XM18 sb ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XM16
+XM17 sa oa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM18 sa oa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the latch early enough for a 0.65 ns sample pulse at ff_hot
+XM19 sb ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM20 sb ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XM18
 
 * SR latch, NOR pair
-XM19 qn sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ set pull-down
-XM20 qn qp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds only
-XM21 qn qp pn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up sized for the reset edge
-XM22 pn sa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM21
-XM23 qp sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XM19
-XM24 qp qn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of XM20
-XM25 qp qn pp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XM21
-XM26 pp sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XM22
+XM21 qn sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM22 qn qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM23 qn qp pn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM24 pn sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM25 qp sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM26 qp qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM27 qp qn pp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM28 pp sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output buffer for the ret wire
-XM27 decb qp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the last stage
-XM28 decb qp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
-XM29 dec decb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 600 ohm, small next to the wire's 1.8 kohm
-XM30 dec decb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS for equal edges
-XM31 qd qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, loads qn like qp
-XM32 qd qn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, loads qn like qp
+XM29 decb qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM30 decb qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM31 dec decb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wire's 160 fF well inside the half cycle before the read
+XM32 dec decb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
+XM33 qd qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, loads qn like qp
+XM34 qd qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy, loads qn like qp
 
 .ends calcomp

@@ -1,167 +1,200 @@
-* Marnow swing detector: two threshold races on the near end of lane 0
-.subckt detector clk t c code0 code1 code2 code3 out outb vdd vss
-* While the clock is low every race input (x1 y1 x2 y2) is tied to its rail. At the rising
-* edge the ties open and binary-weighted MOS capacitors kick the inputs down by a charge that
-* sets a threshold on t-c (ones race) and c-t (zeros race). The base kick raises the threshold
-* and the code legs, kicked on the other side, lower it, so the swing falls as the code rises.
+* Marnow swing detector: a dual race on lane 0's near end, threshold set by a tap difference
+* and trimmed by switched capacitor legs
 
-* clock phases: ties open on clkb, kicks and race enable follow on clkd, and rdyb lets
-* the races and the outputs go some 0.1 ns later, once the kicks have settled
-XMc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMc2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMenn enb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMenp enb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* race tails: on = NAND(clkd, h1, h2), so both races stop drawing current once either trips
-XMe1 on clkd e1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMe2 e1 h1 e2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMe3 e2 h2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMe4 on clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMe5 on h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMe6 on h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr1n r1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr1p r1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMr2n rdyb r1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMr2p rdyb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMr3n rdy rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr3p rdy rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* base plates: pbu rises with clkd and pb falls one fast stage later; both drive two 37 fF
-XMpun pbu clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMpup pbu clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMpbn pb clkd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMpbp pb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* one unit cell of the leg array and the couplings, MIM 2 x 2 um
+.subckt det_unit a b
+XC a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends det_unit
+.subckt det_unit2 a b
+X1 a b det_unit
+X2 a b det_unit
+.ends det_unit2
+.subckt det_unit4 a b
+X1 a b det_unit2
+X2 a b det_unit2
+.ends det_unit4
+.subckt det_unit8 a b
+X1 a b det_unit4
+X2 a b det_unit4
+.ends det_unit8
+.subckt det_unit16 a b
+X1 a b det_unit8
+X2 a b det_unit8
+.ends det_unit16
 
-* code plates: pk = code AND NOT clkd falls and its complement pu rises at the edge,
-* so a code that moves after the rising edge kicks nothing
-XMk0i kb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMk0j kb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMk0a pk0 kb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk0b pk0 clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk0c k0m kb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk0d pk0 clkd k0m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk0e pu0 pk0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk0f pu0 pk0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1i kb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMk1j kb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMk1a pk1 kb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk1b pk1 clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk1c k1m kb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1d pk1 clkd k1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1e pu1 pk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk1f pu1 pk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk2i kb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMk2j kb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMk2a pk2 kb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk2b pk2 clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk2c k2m kb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk2d pk2 clkd k2m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk2e pu2 pk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk2f pu2 pk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk3i kb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMk3j kb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMk3a pk3 kb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk3b pk3 clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk3c k3m kb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk3d pk3 clkd k3m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk3e pu3 pk3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMk3f pu3 pk3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one resistor unit of the tap divider and the bias branch, about 43 kohm
+.subckt det_runit a b vss
+XR a b vss sky130_fd_pr__res_high_po w=0.35 l=46
+.ends det_runit
 
-* input coupling, MIM 15.5 x 15.5 um (490 fF), the same on all four race inputs; a leg unit
-* (2.65 fF) moves both inputs of a race, for 2 * 1.8 V * 2.65 / 490 = 19 mV of line threshold
-* a step before the comparator's attenuation
-XCx1 t x1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XCy1 c y1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XCx2 t x2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XCy2 c y2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* One race input: coupled to its rail, tied to a tap while eq is high, and loaded by the legs
+* whose code bit is low. A leg lowers the input's share of the rail's swing, so it raises the
+* threshold; the swing falls as the code rises.
+.subckt det_input rail x tap eq eqb leg0 leg1 leg2 leg3 vdd vss
+Xcc rail x det_unit16
+XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ must settle the input within the equalize window at ss_cold, where a 0.42 um gate left 25 mV
+XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the high tap is too close to eq for the NMOS alone, and a standard PMOS hardly conducts there at ss_cold
+Xl0 x p0 det_unit
+Xl1 x p1 det_unit2
+Xl2 x p2 det_unit4
+Xl3 x p3 det_unit8
+XMs0 p0 leg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMs1 p1 leg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMs2 p2 leg2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ switch widths follow the leg, so every leg settles alike
+XMs3 p3 leg3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends det_input
 
-* ties to the rails while the clock is low, wide enough to settle within the low phase
-XMr1 x1 clkb t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMr2 y1 clkb c vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMr3 x2 clkb t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMr4 y2 clkb c vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* One race: out falls once x climbs past y, helped by the slope inputs hx and hy.
+.subckt det_race en pb nb x y hx hy out vdd vss
 
-* leg array, MIM units of 1 x 1 um; 2, 4 and 8 units are drawn as 1 x 2.15, 2.15 x 2.15 and 2.15 x 4.45 um
-* Every kick has a twin of the opposite sense on the same rail, so no charge reaches the line and
-* lane 0 keeps its common mode. The base (4.6 x 4.6 um) pushes the two inputs of each race
-* apart; the code legs pull them back by the same amount on both inputs, so neither race's
-* common mode moves with the code.
-* ones race: x1 base down and code up, y1 base up and code down
-XCb1 pb x1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCl10 pu0 x1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCl11 pu1 x1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCl12 pu2 x1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCl13 pu3 x1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
-XCb1y pbu y1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCl14 pk0 y1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCl15 pk1 y1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCl16 pk2 y1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCl17 pk3 y1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
-* zeros race, mirrored: x2 base up and code down, y2 base down and code up
-XCb2 pbu x2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCl20 pk0 x2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCl21 pk1 x2 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCl22 pk2 x2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCl23 pk3 x2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
-XCb2y pb y2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCl24 pu0 y2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCl25 pu1 y2 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCl26 pu2 y2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCl27 pu3 y2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
+* first stage
+XMa n1 x s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for a few mV of race offset
+XMb m1 y s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMha n1 hx s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slope pair: trips earlier on a steeper line, against the loop delay
+XMhb m1 hy s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt1 s1 en k1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMk1 k1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times the bias branch
+XMd1n n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps the stage's common mode near 0.85 V at ss_cold
+XMd1m m1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ones race: low-threshold PMOS pair, since at ss_cold a standard PMOS with its gate near
-* 0.8 V and 1.62 V on its source hardly conducts; diode and cross-coupled NMOS load
-* n1 rises once x1 climbs past y1; each input device is 2.1 um2 (race offset not yet simulated)
-XMt1 s1 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMa1 m1 x1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb1p n1 y1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMm1a m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMm1b n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMx1a m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMx1b n1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* n1 held low until rdyb falls, m1 free so that the kick biases the race towards no trip
-XMz1 n1 rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMy1 m1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* skewed low so that the trip is seen early
-XMp1n p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp1p p1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* NAND latch: set by p1 falling, cleared while rdy is low
-XMs1a q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs1b q1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs1c q1 p1 s1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs1d s1m h1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs1e h1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs1f h1 rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs1g h1 q1 h1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs1h h1m rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMo1n out q1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMo1m out rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMo1p o1m q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMo1q out rdyb o1m vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* second stage, PMOS cross-coupled load and added gate capacitance
+XMc n2 m1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMd m2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMt2 s2 en k2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMk2 k2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMd2n n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMd2m m2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMx2n n2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two thirds of the diode, so the stage gains without latching
+XMx2m m2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgn vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgm vss m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* zeros race, the same on y2 against x2
-XMt2 s2 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMa2 m2 y2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb2p n2 x2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMm2a m2 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMm2b n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMx2a m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMx2b n2 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMz2 n2 rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMy2 m2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp2n p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp2p p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* NAND latch: set by p2 falling, cleared while rdy is low
-XMs2a q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs2b q2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs2c q2 p2 s2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs2d s2m h2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs2e h2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs2f h2 rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs2g h2 q2 h2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs2h h2m rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMo2n outb q2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMo2m outb rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMo2p o2m q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMo2q outb rdyb o2m vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* to one rail through mirrors of the second stage's diodes
+XMo1 o n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four times the diode current into o
+XMo2 p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMo3 p p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo4 o p oq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo6 oq out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* o is held low while the race is off and high once it has tripped, until pb rises
+XMo5 o pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMh1 o out hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMh2 hp pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* A trickle of about 0.3 uA keeps each stage biased while the race is off, so that it starts the
+* same way whether it was idle for one cycle or for a run of the other bit (a floating tail gave
+* 50 mV less swing on the first one after eight zeros at ff_hot).
+XMrs1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrs2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfn out o vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMfp out o vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends det_race
+
+.subckt detector clk eq bit t c code0 code1 code2 code3 out outb leg0 leg1 leg2 leg3 vdd vss
+
+* tap divider: vh - vl = 2/20 of the supply, so the threshold scales with it
+XR1 vdd r1 vss det_runit
+XR2 r1 r2 vss det_runit
+XR3 r2 r3 vss det_runit
+XR4 r3 r4 vss det_runit
+XR5 r4 r5 vss det_runit
+XR6 r5 r6 vss det_runit
+XR7 r6 vh vss det_runit
+XR8 vh vm vss det_runit
+XR9 vm vl vss det_runit
+XR10 vl r7 vss det_runit
+XR11 r7 r8 vss det_runit
+XR12 r8 r9 vss det_runit
+XR13 r9 r10 vss det_runit
+XR14 r10 r11 vss det_runit
+XR15 r11 r12 vss det_runit
+XR16 r12 r13 vss det_runit
+XR17 r13 r14 vss det_runit
+XR18 r14 r15 vss det_runit
+XR19 r15 r16 vss det_runit
+XR20 r16 vss vss det_runit
+Xdh vh vss det_unit8
+Xdm vm vss det_unit8
+Xdl vl vss det_unit8
+
+* slope inputs: high-pass copies of t and c about the middle tap, about 0.4 ns
+Xcht t ht det_unit8
+Xchc c hc det_unit8
+XRht ht vm vss sky130_fd_pr__res_high_po w=0.35 l=2
+XRhc hc vm vss sky130_fd_pr__res_high_po w=0.35 l=2
+
+* bias branch, about 3 uA at tt
+XRb1 vdd b1 vss det_runit
+XRb2 b1 b2 vss det_runit
+XRb3 b2 b3 vss det_runit
+XRb4 b3 b4 vss det_runit
+XRb5 b4 b5 vss det_runit
+XRb6 b5 b6 vss det_runit
+XRb7 b6 b7 vss det_runit
+XRb8 b7 nb vss det_runit
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clock, eq and lane 0's latched bit
+XMcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMqbn eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMqbp eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbbn bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbbp bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* code latches, transparent while the clock is low, so a code that moves during the drive
+* waits for the next cycle; each leg is on while its code bit is low
+XMa0n a0 clkb code0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa0p a0 clk code0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMl0n leg0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMl0p leg0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMa1n a1 clkb code1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa1p a1 clk code1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMl1n leg1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMl1p leg1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMa2n a2 clkb code2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa2p a2 clk code2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMl2n leg2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMl2p leg2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMa3n a3 clkb code3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa3p a3 clk code3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMl3n leg3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMl3p leg3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* inputs: the ones race weighs x1 (t, low tap) against y1 (c, high tap), the zeros race
+* y2 (c, low tap) against x2 (t, high tap)
+Xx1 t x1 vl eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
+Xy1 c y1 vh eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
+Xx2 t x2 vh eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
+Xy2 c y2 vl eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
+
+* Only the race of lane 0's bit runs, from the rising edge until it trips.
+XMe1n1 en1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe1n2 en1 bitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe1n3 en1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe1p1 en1 clkb e1q1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMe1p2 e1q1 bitb e1q2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMe1p3 e1q2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMe2n1 en2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe2n2 en2 bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe2n3 en2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe2p1 en2 clkb e2q1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMe2p2 e2q1 bit e2q2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMe2p3 e2q2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMp1n1 pb1 clk p1q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp1n2 p1q bit vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp1p1 pb1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp1p2 pb1 bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp2n1 pb2 clk p2q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp2n2 p2q bitb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp2p1 pb2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp2p2 pb2 bitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMf1n f1 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMf1p f1 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMf2n f2 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMf2p f2 outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* races
+Xr1 en1 pb1 nb x1 y1 ht hc out vdd vss det_race
+Xr2 en2 pb2 nb y2 x2 hc ht outb vdd vss det_race
 .ends detector

@@ -1,5 +1,5 @@
 * Marnow lane driver
-.subckt driver clk d pat sel con conb t c vdd vss
+.subckt driver clk d pat sel con conb t c lx vdd vss
 
 * clock and select phases
 XMclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,9 +1,14 @@
 * Marnow pair equalizer, one at each end of every lane
 .subckt equalizer eq t c vmid vss
-* low-threshold devices: at ss_cold the sources sit at 0.81 V with 1.62 V on the gate
-* t to c carries the differential charge, W/L near 27 for about 400 ohm at ss_cold
-XMtc t eq c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mid-supply ties only trim the common mode, so they are half size
-XMtm t eq vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcm c eq vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* All three devices sit in a deep n-well with the p-well tied to vmid. With the p-well at vss the
+* sources at mid-supply lift the threshold so far that at ss_cold and 2x load the same devices
+* give 0.67 ns, and three times the width (and gate charge on eq) is needed for 0.37 ns.
+XMtc t eq c vmid sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ carries the differential charge, 0.37 ns both-ends time constant at ss_cold and 2x load
+XMtm t eq vmid vmid sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ mid-supply tie, only returns the common mode
+XMcm c eq vmid vmid sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches XMtm
+
+* deep n-well to substrate
+* The n-well ring is tied to vmid too, so the p-well junction sits at zero bias.
+XDnw vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=66 perim=34 $ estimated tub of 11 x 6 um around the three devices
 .ends equalizer

@@ -1,33 +1,35 @@
-* Marnow receive macro, at the accelerator end
-.subckt rxmacro clk t0 c0 t1 c1 t2 c2 t3 c3 swp ret vrefp vrefn q0 q1 q2 q3 vmid vdd vss
+* Marnow receive macro, at the accelerator end. The clock buffers, the sample and equalize pulse
+* generator, the receivers and the comparator with its reference swap have supply pins of their
+* own, so that the power bench can weigh them; the link ties them together.
+.subckt rxmacro clk t0 c0 t1 c1 t2 c2 t3 c3 swp ret vrefp vrefn q0 q1 q2 q3 vmid
++ vck vsp vrx vcm vss
 
-* clock tree end; the StrongARMs evaluate for about 3.3 ns from the falling edge
-xck1 clk vss vss vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
-xck2 ck1 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_4
-xsg ckd smp vdd vss smpgen
+* clock tree end, and one delay that ends the sample pulse and starts the far-end equalize pulse
+xck1 clk vss vss vck vck ck1 sky130_fd_sc_hd__clkbuf_4
+xck2 ck1 vss vss vck vck ckd sky130_fd_sc_hd__clkbuf_4
+xsg ckd smp eq vsp vss smpgen
 cwck1 ck1 vss 5f
 cwckd ckd vss 15f
 cwsmp smp vss 20f
 
 * receivers
-xrx0 smp t0 c0 q0 vdd vss receiver
-xrx1 smp t1 c1 q1 vdd vss receiver
-xrx2 smp t2 c2 q2 vdd vss receiver
-xrx3 smp t3 c3 q3 vdd vss receiver
+xrx0 smp t0 c0 q0 vrx vss receiver
+xrx1 smp t1 c1 q1 vrx vss receiver
+xrx2 smp t2 c2 q2 vrx vss receiver
+xrx3 smp t3 c3 q3 vrx vss receiver
 cwq0 q0 vss 5f
 cwq1 q1 vss 5f
 cwq2 q2 vss 5f
 cwq3 q3 vss 5f
 
 * calibration comparator on lane 0's far end against the reference, swapped for the zeros search
-xsw swp vrefp vrefn refp refn vdd vss refswap
-xcc smp t0 c0 refp refn ret vdd vss calcomp
+xsw swp vrefp vrefn refp refn vcm vss refswap
+xcc ckd smp t0 c0 refp refn ret vcm vss calcomp
 cwrefp refp vss 10f
 cwrefn refn vss 10f
 cwswp swp vss 5f
 
 * far-end equalizers
-xeg ckd eq vdd vss eqgen
 xeq0 eq t0 c0 vmid vss equalizer
 xeq1 eq t1 c1 vmid vss equalizer
 xeq2 eq t2 c2 vmid vss equalizer
@@ -41,8 +43,12 @@ xcl2 t2 c2 vss rxdummy
 xcl3 t3 c3 vss rxdummy
 .ends rxmacro
 
-* The calibration comparator's input gates, with their sources and drains grounded.
+* The calibration comparator's input while it tracks: an open NMOS switch and a hold capacitor.
+* The MIM is a little larger than the comparator's own to stand in for the switch's PMOS, the
+* share switch and the gate behind it (within 4 % of the comparator's input at each corner).
 .subckt rxdummy t c vss
-XMt vss t vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc vss c vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt t vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMc c vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCt t vss sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCc c vss sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 .ends rxdummy

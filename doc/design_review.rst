@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second set of cases was read against
-it later. Each finding below is stated for Marnow as built. Figures marked tt come from the
-sign-off run recorded in ``doc/runs/signoff.md``; every finding that is not closed stands in
-``signoff/pending`` as well.
+The plan was reviewed before any circuit was drawn, a second set of cases was read against it
+after the first whole link (R8 to R20), and the revision of the detector, the comparator's front
+end and the pulse generators (``doc/architecture.rst``) was read once more by one reviewer with
+only the specification and the plans (A1 to A12). Each finding below is stated for Marnow as
+built. Figures come from the sign-off run recorded in ``doc/runs/signoff.md`` unless another run
+is named; every finding that is not closed stands in ``signoff/pending`` as well.
 
 Serious findings
 ----------------
@@ -115,3 +117,164 @@ Minor findings
      - Two wrong timing claims in the plan.
      - Residual and CON timing are measured.
      - swing bench ``residual_mv``.
+
+Findings on the first whole link
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The comparator decided near 365 mV against the 300 mV reference: the floating far end lost
+       about 45 mV to the comparator's and receiver 0's input charge, the reference 5 mV.
+     - serious
+     - Sampling front end: four equal hold capacitors track signal and reference while the
+       receive clock is high and are isolated before the StrongARM fires; each signal capacitor
+       is then shared with the opposite reference capacitor, so the decision is balanced near
+       mid-supply.
+     - Rows ``comparator_trip`` and ``comparator_trip_zero`` (calcomp bench, every corner).
+   * - R9
+     - 0.4 ns from the detector's crossing to CON made the overshoot follow the load.
+     - serious
+     - New detector (two-stage races, slope inputs, CON straight from the races). The delay is
+       0.41 ns at tt, so the row is open.
+     - Rows ``loop_delay_tt`` and ``loop_delay`` (detector bench); open in ``signoff/pending``.
+   * - R10
+     - 715 uW at tt.
+     - serious
+     - Power bench fed group by group; detector without charged plates, receivers shrunk,
+       shared delays. Still above 400 uW, open.
+     - Row ``power``, breakdown printed by the power bench.
+   * - R11
+     - The races were not the specified dual-race sense amplifier.
+     - serious
+     - NMOS races with a PMOS cross-coupled load and added gate capacitance in the second stage.
+       Race offset sigma is above 5 mV, open.
+     - Rows ``race_offset_one`` and ``race_offset_zero`` (detector bench, 30 samples).
+   * - R12
+     - Swing spread over mismatch, up to 77 mV between the polarities of one sample.
+     - serious
+     - The comparator trip fixed (R8) and the races tied to their taps within a few mV.
+     - Row ``swing_mismatch``.
+   * - R13, R18
+     - A clean CI run took 266 CPU-minutes.
+     - serious
+     - Benches stop two cycles after the calibration (swing, xtalk), 20 data cycles for power,
+       a ten-cycle energy record, one thread each.
+     - Wall and CPU time of each recorded sign-off run (``doc/runs/signoff.md``).
+   * - R14
+     - Charged plates alone took 82 uW.
+     - serious
+     - No kicked plates: the threshold is a tap difference, the legs change the inputs'
+       attenuation, and only the race of lane 0's bit runs.
+     - Detector group of the power bench.
+   * - R15
+     - The step did not follow the loop delay, and the MIM edge term distorted the legs.
+     - serious
+     - Couplings and legs are whole copies of one 2 x 2 um unit; the step is (vh - vl) Cu / Cc.
+     - Trim bench ``step_mv`` at every corner.
+   * - R16
+     - Delay chains of minimum stages cost 23 to 31 uW a nanosecond.
+     - serious
+     - One poly-resistor delay into a Schmitt trigger at each macro (eqgen, smpgen).
+     - Pulse groups of the power bench; equalize bench.
+   * - R17
+     - A search that runs off the code range breaks the two-polarity average.
+     - serious
+     - Comparator offset sigma 9.6 mV; the range does not bracket 300 mV at ff_hot and 0.5x load,
+       open.
+     - Row ``comparator_offset_sigma``; trim bench end codes; ``swing`` at ff_hot, 0.5x.
+   * - R19
+     - At ss_cold the equalize pulse started 3.6 ns after the falling edge and 100 mV of the last
+       bit was left.
+     - serious
+     - Deep n-well equalizers with the p-well at mid-supply, shared delay of 1.1 to 1.6 ns.
+     - Row ``residual`` at every corner and load; ``trip_margin_ns`` printed by the swing bench.
+   * - R20
+     - Far-end common mode up to 34 mV off mid-supply.
+     - serious
+     - The comparator's charge share cancels the common mode.
+     - Row ``comparator_cm`` (trip move for 35 mV more common mode).
+
+Findings on the revision
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Sixteen codes of about 13 mV cannot cover the load spread plus the offsets at tt and ff_hot.
+     - serious
+     - Not fixed: the slope inputs cut the spread, but at ff_hot and 0.5x load the lowest
+       reachable swing is about 400 mV.
+     - Row ``swing`` at ff_hot, 0.5x; open.
+   * - A2
+     - A 4 x 0.5 um race pair gives more than 5 mV of offset at the line.
+     - serious
+     - Larger pairs were tried (three attempts in ``doc/failures.rst``); each slowed the race.
+     - Rows ``race_offset_one`` and ``race_offset_zero``; open.
+   * - A3
+     - Power cannot reach 400 uW with the unchanged groups.
+     - serious
+     - Receivers shrunk, detector currents halved; open.
+     - Row ``power``.
+   * - A4
+     - The ties carry real charge and could not pass the high tap at ss_cold.
+     - serious
+     - Transmission-gate ties, 3 um, with a low-threshold PMOS; the inputs now settle within 2 mV
+       of their taps at ss_cold.
+     - Row ``swing`` (ones and zeros within 6 mV at ss_cold).
+   * - A5
+     - No order between the comparator's switches opening and the StrongARMs firing.
+     - serious
+     - The switch gates come from the receive clock inside the comparator and open before its
+       tail turns on (34 ps at ff_hot).
+     - calcomp bench ``switch_lead_ps``.
+   * - A6
+     - Raising conb cuts only the rising rail.
+     - minor
+     - Not changed; CON follows conb by one inverter of 3 and 6 um.
+     - Detector bench ``loop_delay_ns`` (CON falling).
+   * - A7
+     - 0.5 ns of skew against a fixed equalize delay, and 200 MHz.
+     - minor
+     - Skew rows at tt; the 200 MHz stretch row is printed.
+     - Rows ``prbs_skew``, ``swing_skew``, ``prbs_200mhz``.
+   * - A8
+     - The copies on lanes 1 to 3 must follow lane 0's load.
+     - minor
+     - The copies carry the same inputs and legs, driven by the detector's latched legs.
+     - Row ``crosstalk``; ``prbs``.
+   * - A9
+     - A data-path latch cannot choose the race during calibration.
+     - minor
+     - The bit is taken after the mux, from driver 0's latch.
+     - Row ``cal_cycles``, ``swing``.
+   * - A10
+     - The tap network starts slower than the first trials.
+     - minor
+     - The ties are closed at power-up (eq is high while the clock is low) and the operating
+       point sets the taps.
+     - Row ``startup`` (latches in either state).
+   * - A11
+     - The slope network's time constant did not agree with its parts.
+     - minor
+     - About 0.3 ns with the slope pairs' gates; stated in ``doc/architecture.rst``.
+     - Detector bench.
+   * - A12
+     - The CPU budget was twice the target.
+     - minor
+     - Shorter benches, as R13.
+     - Recorded sign-off run.

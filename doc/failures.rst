@@ -121,3 +121,153 @@ The first whole link takes 669 uW at tt against 400 uW (sign-off run). The large
 measured in scratch were the detector (about 180 uW, mostly the plate drivers that switch 90 fF
 of base capacitance and the code legs each edge), the receive macro with four StrongARMs
 (170 uW) and the drivers (80 uW).
+
+Failures met in the revision of the detector, pulses and comparator
+====================================================================
+
+The runs named "scratch" below were single-corner ngspice decks outside the project, with lane
+0's driver, the real bus and the detector and control generator in a closed loop; "trim" and
+"detector" name the project's benches at the corner given.
+
+Race with a latching PMOS load
+------------------------------
+The first race of the revised detector was an NMOS pair with a bare PMOS cross-coupled load.
+The kicked-apart inputs drove it hard into one state, so it needed 70 to 120 mV of overdrive to
+flip back and then took 0.3 to 0.6 ns to do so (scratch, tt, code 8; CON fell 0.7 ns after the
+race inputs crossed). Fix: two stages, diode loads in the first and a cross-coupled pair at two
+thirds of the diode in the second, so neither stage latches.
+
+Race starved at ss_cold
+-----------------------
+With standard PMOS diode loads the first stage's common mode sat at 0.54 V at ss_cold, the
+second pair hardly conducted, and the race never tripped at 1x and 2x load with code 0 (scratch,
+ss_cold). With tails switched straight from the supply the race drew 130 to 450 uA across the
+corners. Fix: low-threshold PMOS loads, which hold the first stage near 0.86 V at ss_cold, and
+tails mirrored from a resistor bias branch.
+
+Ties that could not pass the high tap
+-------------------------------------
+The race inputs tied to the high tap (1.16 V at tt) through a lone low-threshold NMOS drifted to
+1.12 and 1.21 V, so the zeros search moved only 6 mV a code while the ones search moved 13 mV
+(trim, tt: zeros 355 to 261 mV, ones 359 to 164 mV over the sixteen codes). Fix: transmission
+gates for the ties, with eq and its complement.
+
+Deck parameter named after an ngspice function
+----------------------------------------------
+A detector bench parameter named sgn zeroed the PWL source that used it, with no error, because
+sgn is a function in ngspice's expressions; the race then never saw an input (detector, tt).
+Fix: parameters pol and slew.
+
+Loop delay and race offset
+--------------------------
+The delay from the near end crossing the detector's trip to CON falling is 0.32 ns at tt,
+0.41 ns at ss_cold and 0.26 ns at ff_hot (detector bench, 0.3 V/ns ramp), against 0.15 and
+0.25 ns. The race offset sigma is 29 and 9 mV for the ones and zeros races (detector, tt, 30
+samples), against 5 mV. Both rows are open in signoff/pending. The attempts, each on the
+detector bench at tt:
+
+1. Input pair 8 x 1 um in place of 4 x 0.5 um, and the first stage kept running while eq is
+   high so that its gates are settled when the ties open: sigma 21 and 20 mV, delay 0.45 ns.
+2. As 1, with the couplings doubled to 32 unit cells, legs of 2, 4, 8 and 16 cells, 8 x 1 um
+   slope pair and long-channel loads in both stages: sigma 11 and 8 mV, delay 0.86 ns.
+3. As 2, with the first stage's current doubled and its loads at 4 x 0.5 um: sigma 16 and
+   11 mV, delay 0.61 ns.
+
+Larger devices for matching load the race's nodes and slow it, and a slower race makes the
+swing follow the load more (scratch, tt: 0.5x to 2x spread at code 8 of 97 mV with the slope
+pair and 140 mV without). The first design, with the smallest delay, is kept; its race offset
+is taken up by the two-polarity calibration, which leaves each polarity within half the race
+difference of the target.
+
+Stronger driver against the detector's delay
+--------------------------------------------
+A driver with wider rail inverters and transmission gates behind a poly resistor was tried so
+that its strength would move less over the corners. It made the near end steeper, and the trip
+then came at a fixed time after the drive started whatever the code and load (scratch, tt: CON
+fell 1.06 ns after the edge at 0.5x, 1x and 2x, far-end swing 493, 329 and 204 mV). The
+original driver is kept.
+
+Ties too weak at ss_cold
+------------------------
+Even as 3 um transmission gates with a standard PMOS, the ties left the race inputs 10 to 25 mV
+from their taps at ss_cold, because the high tap (1.05 V) gives the NMOS almost no overdrive and
+the cold standard PMOS little more; the ones race then tripped 40 mV early and the zeros race
+late, and the calibrated swing was 249 mV for ones and 301 mV for zeros (swing, ss_cold, 1x).
+Fix: a low-threshold PMOS (3 x 0.35 um) in each tie; the inputs now settle within 2 mV and the
+two polarities within 6 mV.
+
+Race with a floating tail
+-------------------------
+With its tail switch open, a race's tail nodes floated to a level that depended on how long it
+had been idle, and the race tripped about 0.1 ns early on the first one after the calibration's
+run of eight zeros (swing, ff_hot, 1x: 244 mV on that cycle, 300 mV two cycles later). Fix: the
+tail nodes are held at ground while the race is off; the first ones then reads 296 mV (scratch
+copy of the same run).
+
+Delay spread from a Schmitt trigger on a MIM capacitor
+------------------------------------------------------
+The first shared delay charged 100 fF of MIM through the poly resistor into a standard Schmitt
+trigger; the equalize pulse started 2.17, 3.41 and 1.65 ns after the falling edge at tt, ss_cold
+and ff_hot (scratch), because the trigger's trip point moved from 0.71 to 0.79 of the supply
+towards ss_cold. Fix: no MIM; long-channel input gates whose PMOS gate charge offsets the
+resistor's corner spread, and a wider NOR pull-up. It now spans 1.14 to 1.59 ns (equalize bench).
+
+Schmitt trigger drawing current
+-------------------------------
+The Schmitt trigger's feedback PMOS drew 3 to 8 uW, since after the trip the input PMOS and the
+feedback PMOS conduct from the supply to ground until the input nears the supply; an ungated
+keeper held its output low for good (scratch, tt) and a stronger feedback stuck it at ss_cold.
+Fix: a pull-down gated by both the output and the input, which acts only after the trip.
+
+Equalizers in the substrate
+---------------------------
+With their sources at mid-supply and the body at ground, the equalizers' threshold rose so far
+that the both-ends time constant at ss_cold and 2x load was 0.67 ns (scratch); three times the
+width reached 0.37 ns but slowed eq's fall to 0.125 ns. Fix: the three devices sit in a deep
+n-well with the p-well at mid-supply; 0.37 ns with the first widths.
+
+Residual read on the clock edge
+-------------------------------
+Reading the residual and the common mode on the rising edge itself picked up the equalizers' own
+turn-off charge (common mode 9 mV at tt, equalize bench); both are read 50 ps before the edge, as
+the swing bench does.
+
+Comparator reading the common mode behind hold capacitors
+---------------------------------------------------------
+A four-input StrongARM behind hold capacitors still moved its trip by +10.5 and -4.5 mV for 35 mV
+of common mode either way (scratch, tt), because each pair sees 300 mV and its gain follows its
+common mode. Fix: after the switches open, each signal capacitor is shorted to the opposite
+reference capacitor, so each side of the StrongARM holds the mean of a signal and a reference.
+With the share, a gate left in weak inversion on the high side still weighted it (4.5 mV for
+35 mV); the tail is therefore held high while tracking, so all four gates are off during the
+share, and 15 kohm of poly on the tail gate lets the share finish before the pair conducts (the
+trip read 304.4 mV without it, calcomp, tt).
+
+Comparator too slow for a short sample pulse
+--------------------------------------------
+With 20 fF hold capacitors and a sample pulse cut to about 0.8 ns, ss_cold never decided and
+ff_hot read 310.7 mV (scratch); the forming channel pulled the floating gates from 0.81 to
+0.68 V at ss_cold. Fix: 40 fF capacitors, a wider share switch, a shorter tail delay,
+low-threshold latch PMOS and stronger isolation inverters.
+
+Comparator latch offset
+-----------------------
+With 0.5 um latch NMOS the comparator's offset sigma was 10.3 mV (calcomp_offset, tt, 30
+samples); removing mismatch one device group at a time showed the latch adding about as much as
+the inputs. Fix: 1.5 um latch NMOS, 9.6 mV.
+
+Comparator bench window
+-----------------------
+The comparator bench swept 290 to 320 mV, so a trip outside that window gave no figure at all;
+a hold capacitor drawn 7 % small moved the trip below it (calcomp, tt, a copy of the project).
+The sweep now covers 276 to 321 mV in 3 mV steps.
+
+Power over the limit
+--------------------
+Power at tt after the revision, from the power bench fed group by group, was 539 uW with the
+detector at 123 uW. Attempts, each a power run at tt: race currents halved and the copies on
+lanes 1 to 3 tied to their own rails (516 uW); receivers shrunk to half their widths, offset
+sigma 5.3 mV (435 uW); the divider and bias currents halved (477 uW, from a different
+calibrated code and more comparator decisions on the random data, which toggle the 2 mm ret
+wire). Most of what remains is the equalize and sample pulse nets and the clock buffers. The
+row is open.

@@ -1,0 +1,96 @@
+Architecture revision
+=====================
+
+This revision replaces three parts of the first link's plan: the swing detector, the front end
+of the calibration comparator, and the equalize and sample pulses. Everything else (partition,
+bus, drivers, receivers, calibration sequence, benches) stays as planned. Figures marked
+"scratch" come from single-corner ngspice decks outside the project; the others name the bench.
+
+Swing detector
+--------------
+
+The detector compares lane 0's near-end differential against a threshold and, once it is
+crossed, lets the control generator cut the drive of all lanes (CON = CLK.OUT.OUTB).
+
+**Threshold from a tap difference.** Each of the four race inputs (x1 and x2 on t0, y1 and y2 on
+c0) is coupled to its rail by 16 MIM unit cells (2 x 2 um, about 148 fF) and tied to a tap of a
+resistor divider while eq is high, that is while the line sits at mid-supply. The divider gives
+vh and vl, 2/17 of the supply apart (212 mV at 1.8 V). The ties are transmission gates (3 um,
+the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive. The ones race weighs x1 (tied to vl)
+against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
+input moves by a = Cc / Ctotal of its rail's swing, so a race trips when the differential reaches
+(vh - vl) / a. No plate is kicked, so no charge reaches the line and no twin is needed; the ties
+move only leakage, because the line is back at mid-supply while they are on.
+
+**Legs.** The 4-bit leg array on every input (1, 2, 4 and 8 unit cells, each switched to ground
+by an NMOS while its code bit is low) adds capacitance to the input node and so lowers a. The
+threshold is (vh - vl)(Cc + Cp + n Cu) / Cc, linear in the number n of legs switched in, and one
+unit moves it by (vh - vl) Cu / Cc, about 13 mV at 1.8 V. Cc and the legs are whole copies of
+one unit cell, so the MIM edge term cancels, and the step scales with the supply only (12 mV at
+1.62 V, 15 mV at 1.98 V). The swing falls as the code rises. The code passes a latch
+transparent while the clock is low, so a code that changes during a drive waits a cycle.
+
+**Races.** Each race is a two-stage amplifier with an output that swings to one rail: a
+low-threshold NMOS pair (4/0.5 um) with PMOS diode loads, a second pair with a PMOS
+cross-coupled load (two thirds of the diode, so it gains without latching) and added gate
+capacitance on its outputs, and mirrors of the second stage's diodes that pull o up once the
+race trips. A keeper holds the trip until the clock falls. Only the race of lane 0's latched bit
+(taken from driver 0's latch, after the mux) is enabled, from the rising edge until it trips, so
+the race current flows for about 1.2 ns a cycle at tt; while a race is off its tail nodes are
+held at ground, so it starts the same way after any run of the other bit. The tails are mirrors
+of a bias branch (a poly resistor into an NMOS diode, about 3 uA).
+
+**Slope inputs.** The race's delay makes the overshoot follow the slew, which follows the load.
+Each race's first stage therefore has a second pair on high-pass copies of t0 and c0 (8 unit
+cells into about 3 kohm to the divider's middle tap, about 0.3 ns with the pairs' gates), which adds a term in
+proportion to the near end's slope and trips a steep line earlier. In scratch runs it cut the
+far-end swing spread between 0.5x and 2x load at code 8 from 140 to 97 mV at tt, 94 to 56 mV at
+ss_cold and 170 to 107 mV at ff_hot.
+
+**Budget.** The divider and the bias branch draw about 5.5 uA together; the races draw only
+while they run. Lanes 1 to 3 carry a copy of the four inputs with their legs and of the slope
+inputs, tied to their own rails, so that every lane's rails see the same load.
+
+Control generator
+-----------------
+
+A NAND3 with the clock's NMOS nearest the output drives conb, and an inverter drives con. The
+NAND is skewed to its pull-ups because conb rising is the edge that cuts the drive. CON rises
+with the clock (OUT and OUTB are high while the races are off), so the drive starts about 0.3 ns
+after the transmit clock's edge at tt.
+
+Calibration comparator
+----------------------
+
+The comparator gets a sampling front end: four equal MIM hold capacitors track lane 0's far end
+and the reference pair through four equal switches while the receive clock is high, the switches
+open at the falling edge, and the StrongARM fires on the capacitors shortly after. Signal and
+reference then reach the decision through the same impedance, and receiver 0's decision cannot
+disturb the reading. Lanes 1 to 3 carry the same switch and capacitor as far-end load.
+
+Equalize and sample pulses
+--------------------------
+
+At each macro one delay, a poly resistor charging the input gates of a Schmitt trigger, sets the
+start of the equalize pulse, about 1.3 ns after the falling edge at tt and 1.1 to 1.6 ns over the
+corners (equalize bench). At the receive macro the same delay ends the StrongARMs' sample pulse.
+The rising clock ends both equalize pulses within 0.1 ns. The equalizers sit in a deep n-well
+with the p-well tied to mid-supply, which removes the body effect that left 100 mV of the last
+bit at ss_cold; their both-ends time constant at ss_cold and 2x load is 0.37 ns.
+
+Cycle at 100 MHz, tt
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from the rising edge
+     - Event
+   * - 0 to 0.1 ns
+     - eq falls, ties open, CON rises, the race of lane 0's bit is enabled
+   * - about 1.0 to 2.5 ns
+     - the race trips, CON falls, the lines float
+   * - 5.0 ns
+     - falling edge: the comparator's switches open, receivers and comparator fire
+   * - about 6.3 ns
+     - eq rises at both ends, the sample pulse ends, the ties close
