@@ -49,7 +49,12 @@ save v(trk) v(inp) v(inn) v(dec)
 run
 
 * dec is read half a cycle after each sample: low at first, high from the trip on
+let tsample = 0
 meas tran tsample when v(trk)=$&half fall=1
+if tsample le 0
+  echo "error: trk never falls"
+  quit 1
+end
 let vd = v(inp) - v(inn)
 let found = 0
 let k = 0

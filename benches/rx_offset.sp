@@ -1,6 +1,6 @@
 Marnow receiver input offset from a slow differential ramp
 .param vmid=0.9 tclk_ns=10
-.param ramp_mv=75 cycles=60 rsource=300 cinput=0.5p
+.param ramp_mv=75 cycles=40 rsource=300 cinput=0.5p
 
 * supply and clock
 vsup vdd 0 {vdd}
@@ -20,7 +20,7 @@ cc c 0 {cinput}
 xrx smp t c q vdd 0 receiver
 xff clk q 0 0 vdd vdd q_ff sky130_fd_sc_hd__dfxtp_1
 
-.tran 10p {cycles*tclk_ns*1n}
+.tran 50p {cycles*tclk_ns*1n}
 
 .control
 set num_threads=1

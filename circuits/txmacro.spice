@@ -63,15 +63,15 @@ xdl3 t3 c3 eq leg0 leg1 leg2 leg3 vmid vdt vss txdummy
 .subckt txdummy t c eq leg0 leg1 leg2 leg3 vmid vdd vss
 XMqbn eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMqbp eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xx1 t x1 t eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
-Xy1 c y1 c eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
-Xx2 t x2 t eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
-Xy2 c y2 c eq eqb leg0 leg1 leg2 leg3 vdd vss det_input
-Xcht t ht det_unit8
-Xchc c hc det_unit8
+Xx1 t x1 t eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
+Xy1 c y1 c eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
+Xx2 t x2 t eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
+Xy2 c y2 c eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
+Xcht t ht txd_unit8
+Xchc c hc txd_unit8
 XRht ht hm vss sky130_fd_pr__res_high_po w=0.35 l=2
 XRhc hc hm vss sky130_fd_pr__res_high_po w=0.35 l=2
-XRhm hm vmid vss det_runit
+XRhm hm vmid vss sky130_fd_pr__res_high_po w=0.35 l=46
 XMx1 vss x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy1 vss y1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMx2 vss x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,3 +79,39 @@ XMy2 vss y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMht vss ht vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMhc vss hc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends txdummy
+
+* The detector's input network, drawn again for the copies on lanes 1 to 3: the detector itself
+* is simulated from its extracted layout, which keeps none of its subcircuits.
+.subckt txd_unit a b
+XC a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends txd_unit
+.subckt txd_unit2 a b
+X1 a b txd_unit
+X2 a b txd_unit
+.ends txd_unit2
+.subckt txd_unit4 a b
+X1 a b txd_unit2
+X2 a b txd_unit2
+.ends txd_unit4
+.subckt txd_unit8 a b
+X1 a b txd_unit4
+X2 a b txd_unit4
+.ends txd_unit8
+.subckt txd_unit16 a b
+X1 a b txd_unit8
+X2 a b txd_unit8
+.ends txd_unit16
+
+.subckt txd_input rail x tap eq eqb leg0 leg1 leg2 leg3 vdd vss
+Xcc rail x txd_unit16
+XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xl0 x p0 txd_unit
+Xl1 x p1 txd_unit2
+Xl2 x p2 txd_unit4
+Xl3 x p3 txd_unit8
+XMs0 p0 leg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMs1 p1 leg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMs2 p2 leg2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMs3 p3 leg3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends txd_input

@@ -271,3 +271,38 @@ sigma 5.3 mV (435 uW); the divider and bias currents halved (477 uW, from a diff
 calibrated code and more comparator decisions on the random data, which toggle the 2 mm ret
 wire). Most of what remains is the equalize and sample pulse nets and the clock buffers. The
 row is open.
+
+Drawn cells
+-----------
+Notes from drawing the core with layout/draw.tcl, each found by signoff's DRC, LVS or the cell's
+row on the extracted netlist (signoff run of signoff/marnow_core.toml):
+
+- Port labels placed on vias were moved by Magic onto the via layers; ports now end in a track at
+  the cell's edge or sit on the net's met3 riser.
+- The driver had 96 met2 spacing errors from 0.2 um tracks between wider via pads; tracks are
+  0.28 um.
+- The first drawn receiver decided at -4.4 mV against +1.0 mV for the schematic: about 15 mV per
+  fF of imbalance between the tail and xt or xc. The tail runs in met2 across the middle of the
+  pair, the tracks are ordered ot, xt, xc, oc and the shorter tracks are lengthened to match.
+- Two 0.35 um PMOS placed 1.0 um apart merged their diffusions and shorted a race node to the
+  supply in the detector; the script now stops on such a spacing.
+- The first extracted detector never tripped within the bench's ramp, from leg wires under other
+  nets' plates and input buses beside other signals; the legs are routed in the column gaps with
+  rail shields under each column.
+- The first drawn comparator was 2.6 times slower than its schematic, from long latch wires in a
+  tall gate channel; the latch and logic moved to a block of their own.
+- The extracted comparator's trip sat 10 to 15 mV below the schematic's, from xa and xb
+  coupling to ground and to the sample net; the tail tracks now run over xa and under xb to the
+  latch.
+
+The drawn core in the link
+--------------------------
+The drawn cells pass their own rows, but in the whole link they move the calibration. With the
+extracted detector in the link, the calibrated swing at tt and 1x load was 392 mV at code 15, the
+end of the range (swing, tt, scratch configuration with every drawn cell's layout key): its
+input wiring lowers the inputs' share of the swing and its races are slower, so it trips about
+45 mV later on the near end (detector_cell row, extracted against schematic). With only the
+control generator, comparator, drivers and receivers extracted, the calibrated swing at ss_cold
+and 1x load fell to 227 mV. The drawn comparator also needs about 1.7 ns of sample pulse at
+ss_cold against the 1.4 ns that smpgen gives. The binding rows therefore still simulate the
+schematics, and the drawn core's place in them is open in signoff/pending.

@@ -1540,8 +1540,7 @@ proc draw_calcomp {} {
     rect metal3 [expr {$x - 0.165}] $y_back [expr {$x + 0.165}] $y_front
 
     # the back block's vdd rail up to the front block's, over one n-well
-    set x [expr {$edge + 0.35}]
-    rect metal1 [expr {$x - 0.15}] [expr {$block(back,vdd_rail) - 0.24}] [expr {$x + 0.15}] \
+    rect metal1 [expr {$edge - 0.15}] [expr {$block(back,vdd_rail) - 0.24}] [expr {$edge + 0.35}] \
         [expr {$block(front,vdd_rail) + 0.24}]
     set bottom [expr {[lindex $block(back,track,oa,p) 0] - 2.0}]
     rect nwell [expr {$edge - 1.0}] $bottom [expr {$edge + 1.0}] [expr {$block(front,vdd_rail) + 0.42}]

@@ -21,47 +21,32 @@ lanes. A start-up calibration trims the detector's threshold so that the far-end
 
 ## Results
 
-Every figure is from transistor-level simulation of the schematic (no layout is drawn yet) at the
-typical corner (tt, 1.8 V, 27 C, nominal line), from the sign-off run recorded in
-[doc/runs/signoff.md](doc/runs/signoff.md). That file also holds the slow and fast corners.
-What is not met stands in `signoff/pending` with its best figure.
+Every figure below is from transistor-level simulation of the schematics (the drawn core is judged
+on its own in signoff/marnow_core.toml and is not yet in these rows), from the sign-off run
+recorded in [doc/runs/signoff.md](doc/runs/signoff.md). What is not met stands in
+`signoff/pending` with its best figure.
 
-| Figure | Specification | tt, schematic | Status |
-|---|---|---|---|
-| PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 (also at ss_cold and ff_hot) | met |
-| PRBS words, receive clock 0.5 ns early and late | 64 | 64 | met |
-| PRBS words at 200 MHz (stretch) | 64 | 64 (9 at ss_cold) | stretch, missed at ss_cold |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 458 / 400 / 341 mV | missed, pending |
-| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 379 to 441 mV | missed, pending |
-| Calibration cycles from reset | at most 40 | 16 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 5 LSB | missed, pending |
-| Victim swing change, even against odd neighbours | at most 20 % | 0.15 % | met |
-| Receiver offset sigma, 30 mismatch samples | at most 15 mV | 3.4 mV | met |
-| Power with the mid-supply source | at most 400 uW | 715 uW | missed, pending |
-| Energy per bit against a full-swing inverter (stretch) | under 30 % | 197 % | stretch, missed |
-
-The calibrated swing is high because the calibration comparator, in the whole link, decides
-near 370 mV instead of the 300 mV reference (see doc/failures.rst). The link itself carries
-its data at every corner.
+RUN_TABLE
 
 ## Using it
 
 Marnow needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and its Verilator
-code generator, Verilator, GNU make, a C++ compiler and Python 3 with numpy and pytest
-(`requirements.txt`). Its sign-off tool is `signoff`, which the project needs on the path and
-does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+code generator, Verilator, Magic and KLayout, GNU make, a C++ compiler and Python 3 with numpy and
+pytest (`requirements.txt`). Its sign-off tool is `signoff`, which the project needs on the path
+and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the open list in `signoff/pending`.
 
 On a fresh machine:
 
 ```
 make link      # the main job: the whole link at tt, prints words_ok and the calibrated code
-make check     # the tests: cosimulation library, pytest, signoff run on every configuration, open items
+make check     # the tests: cosimulation library, drawn core, pytest, signoff run on every configuration, open items
 ```
 
-`.ci/run` installs the packages and runs `make check`. `make skew` runs the trim bench with the
-receive clock 0.5 ns early and late, and `make loads` at half and twice the nominal line
-capacitance; their results are recorded in doc/runs/.
+`.ci/run` installs the packages and runs `make check`. Outside CI, `make layout` draws the core
+into build/layout, `make crossings` runs each block's shortest bench at the corner crossings,
+`make skew` runs the trim bench with the receive clock 0.5 ns early and late, and `make loads` at
+half and twice the nominal line capacitance; their results are recorded in doc/runs/.
 
 ## Interface
 
@@ -76,26 +61,36 @@ capacitance; their results are recorded in doc/runs/.
 | q0 to q3 | receive | out | received data, set by the StrongARMs shortly after the falling edge and held for a cycle |
 | vrefp, vrefn | receive | in | calibration reference, mid-supply plus and minus 150 mV |
 | vmid | both | in | mid-supply, half the supply |
+| vdd | transmit | in | supply of the calibration logic and the swap buffer |
+| vck, vdr, vdt, vct, veq | transmit | in | supplies of the clock buffers, drivers, detector, control generator and equalize pulse |
+| vck, vsp, vrx, vcm | receive | in | supplies of the clock buffers, sample and equalize pulses, receivers and comparator |
+
+The supplies are split by group so that the power bench can weigh each; the link ties them to
+one supply.
 
 ## How it works
 
-**Cycle.** While the clock is low, low-threshold NMOS equalizers at both ends short each pair
-and tie it to mid-supply. The equalize pulse starts about 1.8 ns after the falling edge at tt,
-late enough for both StrongARMs to have decided with 0.5 ns of skew between the macros, and stops
-at the rising edge. After the rising edge the detector kicks its thresholds in, and about 0.1 ns
-later its outputs let CON rise; every lane's driver then pushes its pair apart through
-transmission gates. When the near-end differential of lane 0 crosses the detector's threshold,
-CON falls and the lines float and settle. The receivers and the calibration comparator sample at
-the falling edge of the receive clock.
+**Cycle.** While the clock is low, low-threshold NMOS equalizers at both ends (in a deep n-well
+with the p-well at mid-supply) short each pair and tie it to mid-supply. The equalize pulse starts
+1.1 to 1.6 ns after the falling edge over the corners, from one delay at each macro (a poly
+resistor into a Schmitt trigger), late enough for both StrongARMs to have decided with 0.5 ns of
+skew between the macros, and stops at the rising edge. CON rises with the clock, since the
+detector's outputs are high while its races are off, and every lane's driver pushes its pair
+apart through transmission gates. When lane 0's near-end differential crosses the detector's
+threshold, CON falls and the lines float and settle. The receivers and the calibration
+comparator sample at the falling edge of the receive clock.
 
-**Swing detector.** Each of the detector's two races (ones and zeros) compares two nodes that
-are coupled to t0 and c0 through 490 fF MIM capacitors and tied to them while the clock is low.
-At the rising edge, MIM capacitors whose plates switch kick the two nodes of a race apart by a
-charge that sets the threshold: a base kick raises it and the code legs (1, 2, 4 and 8 units of
-2.65 fF, on both nodes of both races) lower it, so the swing falls as the code rises. Every kick
-on a rail has a twin of the opposite sense, so no net charge reaches the line. A PMOS pair with a
-diode and cross-coupled NMOS load decides, a NAND latch holds the trip, and the races' tails
-switch off once either has tripped.
+**Swing detector.** Each of the four race inputs is coupled to its rail of lane 0 by 16 MIM unit
+cells and tied, while eq is high, to one of two taps of a resistor divider 2/20 of the supply
+apart. The ones race weighs the input on t (low tap) against the one on c (high tap), the zeros
+race the reverse, so a race trips when the differential reaches the tap difference divided by
+the inputs' share of the swing. The legs (1, 2, 4 and 8 unit cells on every input, switched to
+ground while their code bit is low) add capacitance to the inputs, lower that share and raise
+the threshold, so the swing falls as the code rises; nothing is kicked, so no charge reaches the
+line. Each race is a two-stage amplifier with a PMOS cross-coupled load and added gate
+capacitance in its second stage, and a second input pair on high-pass copies of t0 and c0 that
+makes a steeper line trip earlier. Only the race of lane 0's latched bit runs, from the rising
+edge until it trips; a latch then holds its output until the clock falls.
 
 **Calibration.** After reset the logic selects the pattern on every lane and runs two four-bit
 searches from code 8: first with lane 0 driving ones, then zeros with the reference swapped and
@@ -103,8 +98,22 @@ the decision inverted. The final code is the mean of the two, rounded up. Each b
 cycles, and `done` rises at the 16th rising edge after reset. The logic is `logic/sar.sv`,
 cosimulated in ngspice through d_cosim and Verilator behind bridges and kit buffers.
 
+**Calibration comparator.** Four equal 40 fF hold capacitors track lane 0's far end and the
+reference through transmission gates while the receive clock is high. At the falling edge the
+switches open and each signal capacitor is shorted to the opposite reference capacitor, so that
+each side of a four-input StrongARM holds the mean of one signal and one reference sample. The
+decision is then balanced near mid-supply, the line's common mode cancels, and receiver 0's
+decision cannot disturb the reading. An SR latch holds dec for the logic, which reads it half a
+cycle later over the 2 mm ret wire.
+
 **Skew.** The link is specified for up to 0.5 ns of skew either way between the two macros'
 clocks; the calibration runs at the same skew and absorbs it.
+
+The detector, control generator, comparator and lane 0's driver and receiver are drawn by
+`layout/draw.tcl` with the kit's device generators in Magic; `signoff/marnow_core.toml` judges
+each drawn cell alone (DRC, LVS and a row on its extracted netlist). The revision's design notes
+are in doc/architecture.rst, its review in doc/design_review.rst and the failures met on the way
+in doc/failures.rst.
 
 ## Files
 
@@ -113,9 +122,12 @@ clocks; the calibration runs at the same skew and absorbs it.
 | circuits/ | one SPICE subcircuit per leaf cell, and the hierarchy files txmacro, rxmacro and link |
 | logic/ | calibration logic and its cosimulation wrapper |
 | benches/ | ngspice decks, one per bench, and their shared fixture and stimulus |
+| layout/ | the drawing script of the core and the generator of its pictures in doc/layout/ |
 | marnow/ | measurements that a deck's meas cannot make, run as the benches' post scripts |
-| tests/ | pytest cases of the measurements; inputs that the project writes are in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | design review, design failures and recorded runs |
+| tests/ | pytest cases of the measurements; inputs that the project writes are in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the open list |
+| crossing/ | the configuration of the corner-crossing runs, outside CI |
+| doc/ | architecture revision, design review, design failures, recorded runs and layout pictures |
 
-`benches/stimulus/prbs.spice` is generated by `python3 -m marnow.stimulus`.
+`benches/stimulus/prbs.spice` is generated by `python3 -m marnow.stimulus`, and the pictures in
+doc/layout/ by `klayout -zz -r layout/png.py`.
