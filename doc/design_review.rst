@@ -143,7 +143,7 @@ Findings on the first whole link
      - 0.4 ns from the detector's crossing to CON made the overshoot follow the load.
      - serious
      - New detector (two-stage races, slope inputs, CON straight from the races). The delay is
-       0.41 ns at tt, so the row is open.
+       0.45 ns at tt and 0.74 ns at ss_cold, so the rows are open.
      - Rows ``loop_delay_tt`` and ``loop_delay`` (detector bench); open in ``signoff/pending``.
    * - R10
      - 715 uW at tt.
@@ -187,8 +187,8 @@ Findings on the first whole link
    * - R17
      - A search that runs off the code range breaks the two-polarity average.
      - serious
-     - Comparator offset sigma 9.6 mV; the range does not bracket 300 mV at ff_hot and 0.5x load,
-       open.
+     - Comparator offset sigma 9.6 mV; the range does not bracket 300 mV with a spare code at
+       every corner and load (tt at 0.5x load reaches only 371 mV), open.
      - Row ``comparator_offset_sigma``; trim bench end codes; ``swing`` at ff_hot, 0.5x.
    * - R19
      - At ss_cold the equalize pulse started 3.6 ns after the falling edge and 100 mV of the last
@@ -217,9 +217,9 @@ Findings on the revision
    * - A1
      - Sixteen codes of about 13 mV cannot cover the load spread plus the offsets at tt and ff_hot.
      - serious
-     - Not fixed: the slope inputs cut the spread, but at ff_hot and 0.5x load the lowest
-       reachable swing is about 400 mV.
-     - Row ``swing`` at ff_hot, 0.5x; open.
+     - Not fixed: the slope inputs cut the spread, but at tt and 0.5x load the calibrated swing is
+       371 mV, near the top of the range.
+     - Row ``swing`` at tt, 0.5x; open.
    * - A2
      - A 4 x 0.5 um race pair gives more than 5 mV of offset at the line.
      - serious

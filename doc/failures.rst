@@ -200,9 +200,13 @@ Race with a floating tail
 -------------------------
 With its tail switch open, a race's tail nodes floated to a level that depended on how long it
 had been idle, and the race tripped about 0.1 ns early on the first one after the calibration's
-run of eight zeros (swing, ff_hot, 1x: 244 mV on that cycle, 300 mV two cycles later). Fix: the
-tail nodes are held at ground while the race is off; the first ones then reads 296 mV (scratch
-copy of the same run).
+run of eight zeros (swing, ff_hot, 1x: 244 mV on that cycle, 300 mV two cycles later). Holding
+the tails at ground cured that (296 mV on the first one, scratch copy of the same run) but let
+the pairs conduct from the supply through the loads while the race was off, and the detector
+took 1664 uW (power, tt, in a sign-off run). Pulling the tails to the supply instead turned the
+pairs off but changed how the race starts, and the calibration ran out of codes (swing, ff_hot,
+1x: 209 mV at code 0). Fix: a trickle of about 0.3 uA through each stage while the race is off;
+the polarities then agree within 6 mV at ss_cold and ff_hot at 1x load.
 
 Delay spread from a Schmitt trigger on a MIM capacitor
 ------------------------------------------------------
@@ -269,8 +273,9 @@ detector at 123 uW. Attempts, each a power run at tt: race currents halved and t
 lanes 1 to 3 tied to their own rails (516 uW); receivers shrunk to half their widths, offset
 sigma 5.3 mV (435 uW); the divider and bias currents halved (477 uW, from a different
 calibrated code and more comparator decisions on the random data, which toggle the 2 mm ret
-wire). Most of what remains is the equalize and sample pulse nets and the clock buffers. The
-row is open.
+wire). With the race trickle and the divider of twenty units the sign-off run of 2026-12-24 gave
+516 uW (detector 106 uW). Most of what remains is the drivers, the equalize and sample pulse
+nets and the clock buffers. The row is open.
 
 Drawn cells
 -----------

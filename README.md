@@ -21,12 +21,37 @@ lanes. A start-up calibration trims the detector's threshold so that the far-end
 
 ## Results
 
-Every figure below is from transistor-level simulation of the schematics (the drawn core is judged
-on its own in signoff/marnow_core.toml and is not yet in these rows), from the sign-off run
-recorded in [doc/runs/signoff.md](doc/runs/signoff.md). What is not met stands in
+Every figure below is from transistor-level simulation of the schematics, from the sign-off run
+of 2026-12-24 recorded in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone,
+1001 s wall and 110 CPU-minutes on 8 cores). What is not met stands in
 `signoff/pending` with its best figure.
 
-RUN_TABLE
+| Figure | Specification | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
+| PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 371 / 321 / 290 | 326 / 289 / 241 | 352 / 302 / 306 | missed at tt, 0.5x |
+| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 310 to 341 | | | met |
+| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 311, 315 | | | met (tt) |
+| Calibration cycles from reset | at most 40 | 16 | 16 | 16 | met |
+| Calibrated code against the sweep's best | at most 1 LSB | 1 | 0 | 0 | met |
+| Victim swing change, even against odd neighbours | at most 20 % | 6.2 % | 3.9 % | 5.9 % | met |
+| Receiver offset sigma, 30 mismatch samples | at most 15 mV | 5.6 | | | met |
+| Power with the mid-supply source | at most 400 uW | 516 | | | missed |
+| Comparator trip, ones and zeros searches | 290 to 310 mV | 299.9, 299.8 | 301.6, 301.5 | 300.2, 300.1 | met |
+| Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.6 | | | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.04 | 0.93 | 0.002 | met |
+| Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
+| Detector race offset sigma, ones and zeros | at most 5 mV | 10.1, 10.4 | | | missed |
+| Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.45 | 0.74 | 0.35 | missed |
+| PRBS words at 200 MHz (stretch) | 64 | 64 | 64 | 64 | stretch, met |
+| Energy per bit against a full-swing inverter (stretch) | under 30 % | 152 % | | | stretch, missed |
+
+The power row splits as detector 106, drivers 100, sample pulse 56, receivers 55, transmit
+equalize pulse 48, clock buffers 60, mid-supply 35, comparator 32 and control 23 uW. The drawn
+core passes DRC, LVS and its own rows on the extracted netlists (signoff/marnow_core.toml, same
+run), but in the whole link the extracted detector trips some 45 mV later and the calibration
+runs out of codes, so the binding rows still simulate the schematics.
 
 ## Using it
 

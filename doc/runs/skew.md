@@ -1,5 +1,7 @@
 # Trim bench under clock skew
 
+These figures were recorded on the first whole link, before the detector, comparator and pulse generators were revised, and `make skew` has not been run again on the revised design. The sign-off run in doc/runs/signoff.md covers the swing at these loads and skews on the revised design.
+
 Recorded from `make skew` (`signoff sim signoff/marnow.toml trim --corner tt --at skew_ns=-0.5,0.5`) on 2026-12-23, schematic netlists, at tt. The lines below are the command's own output.
 
 ```
