@@ -15,19 +15,20 @@ crossed, lets the control generator cut the drive of all lanes (CON = CLK.OUT.OU
 **Threshold from a tap difference.** Each of the four race inputs (x1 and x2 on t0, y1 and y2 on
 c0) is coupled to its rail by 16 MIM unit cells (2 x 2 um, about 148 fF) and tied to a tap of a
 resistor divider while eq is high, that is while the line sits at mid-supply. The divider gives
-vh and vl, 2/17 of the supply apart (212 mV at 1.8 V). The ties are transmission gates (3 um,
-the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive. The ones race weighs x1 (tied to vl)
-against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
+vh and vl, 2/20 of the supply apart (180 mV at 1.8 V). The ties are transmission gates (3 um,
+the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive.
+The ones race weighs x1 (tied to vl) against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
 input moves by a = Cc / Ctotal of its rail's swing, so a race trips when the differential reaches
-(vh - vl) / a. No plate is kicked, so no charge reaches the line and no twin is needed; the ties
-move only leakage, because the line is back at mid-supply while they are on.
+(vh - vl) / a. No plate is kicked, so no charge reaches the line and no twin is needed. The ties close
+while the line is still equalizing, so they carry the inputs' charge back and forth each cycle;
+the two inputs on each tap move in opposite directions, so the taps see little net charge.
 
 **Legs.** The 4-bit leg array on every input (1, 2, 4 and 8 unit cells, each switched to ground
 by an NMOS while its code bit is low) adds capacitance to the input node and so lowers a. The
 threshold is (vh - vl)(Cc + Cp + n Cu) / Cc, linear in the number n of legs switched in, and one
-unit moves it by (vh - vl) Cu / Cc, about 13 mV at 1.8 V. Cc and the legs are whole copies of
-one unit cell, so the MIM edge term cancels, and the step scales with the supply only (12 mV at
-1.62 V, 15 mV at 1.98 V). The swing falls as the code rises. The code passes a latch
+unit moves it by (vh - vl) Cu / Cc, about 11 mV at 1.8 V. Cc and the legs are whole copies of
+one unit cell, so the MIM edge term cancels, and the step scales with the supply only (10 mV at
+1.62 V, 12 mV at 1.98 V). The swing falls as the code rises. The code passes a latch
 transparent while the clock is low, so a code that changes during a drive waits a cycle.
 
 **Races.** Each race is a two-stage amplifier with an output that swings to one rail: a
@@ -36,9 +37,9 @@ cross-coupled load (two thirds of the diode, so it gains without latching) and a
 capacitance on its outputs, and mirrors of the second stage's diodes that pull o up once the
 race trips. A keeper holds the trip until the clock falls. Only the race of lane 0's latched bit
 (taken from driver 0's latch, after the mux) is enabled, from the rising edge until it trips, so
-the race current flows for about 1.2 ns a cycle at tt; while a race is off its tail nodes are
-held at ground, so it starts the same way after any run of the other bit. The tails are mirrors
-of a bias branch (a poly resistor into an NMOS diode, about 3 uA).
+the race current flows for about 1.2 ns a cycle at tt. The tails are mirrors of a bias branch (a
+poly resistor into an NMOS diode, about 3 uA); while a race is off a trickle of about 0.3 uA keeps
+its stages biased, so it starts the same way after any run of the other bit.
 
 **Slope inputs.** The race's delay makes the overshoot follow the slew, which follows the load.
 Each race's first stage therefore has a second pair on high-pass copies of t0 and c0 (8 unit
