@@ -48,7 +48,7 @@ XMs3 p3 leg3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 .subckt det_race en pb nb x y hx hy out vdd vss
 
 * first stage
-XMa n1 x s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for a few mV of race offset
+XMa n1 x s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2; larger pairs slowed the race more than they cut its offset
 XMb m1 y s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMha n1 hx s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slope pair: trips earlier on a steeper line, against the loop delay
 XMhb m1 hy s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -117,7 +117,7 @@ Xdh vh vss det_unit8
 Xdm vm vss det_unit8
 Xdl vl vss det_unit8
 
-* slope inputs: high-pass copies of t and c about the middle tap, about 0.4 ns
+* slope inputs: high-pass copies of t and c about the middle tap, about 0.3 ns with the pairs' gates
 Xcht t ht det_unit8
 Xchc c hc det_unit8
 XRht ht vm vss sky130_fd_pr__res_high_po w=0.35 l=2

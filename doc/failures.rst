@@ -163,8 +163,10 @@ Loop delay and race offset
 The delay from the near end crossing the detector's trip to CON falling is 0.32 ns at tt,
 0.41 ns at ss_cold and 0.26 ns at ff_hot (detector bench, 0.3 V/ns ramp), against 0.15 and
 0.25 ns. The race offset sigma is 29 and 9 mV for the ones and zeros races (detector, tt, 30
-samples), against 5 mV. Both rows are open in signoff/pending. The attempts, each on the
-detector bench at tt:
+samples), against 5 mV. After the later changes (race currents halved for power, wider ties,
+the race trickle) the sign-off run of 2026-12-24 gave 0.45, 0.74 and 0.35 ns and 10.1 and
+10.4 mV. All four rows are open in signoff/pending. The attempts, each on the detector bench
+at tt:
 
 1. Input pair 8 x 1 um in place of 4 x 0.5 um, and the first stage kept running while eq is
    high so that its gates are settled when the ties open: sigma 21 and 20 mV, delay 0.45 ns.
@@ -299,6 +301,18 @@ row on the extracted netlist (signoff run of signoff/marnow_core.toml):
 - The extracted comparator's trip sat 10 to 15 mV below the schematic's, from xa and xb
   coupling to ground and to the sample net; the tail tracks now run over xa and under xb to the
   latch.
+- A mis-copied track index shorted two of the detector's logic nets, and an NMOS and a PMOS gate
+  stub in one column of the comparator shorted trk to trkb; the script now stops when two nets
+  meet on one track, and trk's track sits below trkb's.
+- Tall via3 pads on closely spaced detector buses broke met3 spacing and the MIM-to-met3 rule;
+  the pads are short. A met3 via under the comparator's capacitor row broke the same rule; that
+  vdd connection drops to met1 inside the PMOS row.
+- The comparator's back block reached vdd only through its n-well, which LVS refuses; a met1
+  strap now joins both rails.
+- The redrawn receiver's tail coupled 0.19 fF more to xt than to xc, and oc 0.9 fF to its
+  isolation inverter's output, for -5.9 mV of offset; two tail tracks and gate tracks that end at
+  their own inverters bring it to -1.9 mV (receiver offset ramp, tt, by hand on the cell's
+  extracted deck).
 
 The drawn core in the link
 --------------------------
