@@ -29,11 +29,14 @@ vswp swp0 0 pwl(0 0 {16.6*T} 0 {16.6*T+100p} {vdd} {33.6*T} {vdd} {33.6*T+100p} 
 xswp swp0 0 0 vddb vddb swpn sky130_fd_sc_hd__buf_4
 
 * lane 0 near-end levels, a ramp within each sweep that passes the cycle's level at 0.4 T,
-* just after the drive opens
+* just after the drive opens. The levels are divided by the line's gain, the far end's share
+* of the near-end level at the sampling instant, so that the sweep lands on the far end. The
+* first pass of the control block measures the gain.
+.param lgain=1
 .param ta={0.8*T} tb={16.8*T} tc={33.8*T} te={50.8*T}
-.param da={dlow+dstep*(0.4-1)} db={dlow+dstep*(16.4-1)}
-.param dc={dlow+dstep*(16.4-18)} dd={dlow+dstep*(33.4-18)}
-.param de={dlow+dstep*(33.4-35)} df={dlow+dstep*(50.4-35)}
+.param da={(dlow+dstep*(0.4-1))/lgain} db={(dlow+dstep*(16.4-1))/lgain}
+.param dc={(dlow+dstep*(16.4-18))/lgain} dd={(dlow+dstep*(33.4-18))/lgain}
+.param de={(dlow+dstep*(33.4-35))/lgain} df={(dlow+dstep*(50.4-35))/lgain}
 vtn tsrc 0 pwl(0 {vmid+da/2} {ta} {vmid+da/2} {tb} {vmid+db/2}
 + {tb+100p} {vmid-dc/2} {tc} {vmid-dd/2}
 + {tc+100p} {vmid+cmoff+de/2} {te} {vmid+cmoff+df/2})
@@ -73,11 +76,27 @@ cret retn 0 5f
 .csparam vhalf={vdd/2}
 .csparam period={T}
 .csparam vswitch={0.9*vdd}
+.csparam tgain={1.7*T}
 
 .tran 50p {tstop}
 .control
 set num_threads=1
-save v(t0f) v(c0f) v(retn) v(xrx.ckd) v(xrx.xcc.trkb) v(xrx.xcc.tgate)
+save v(t0f) v(c0f) v(tsrc) v(csrc) v(retn) v(xrx.ckd) v(xrx.xcc.trkb) v(xrx.xcc.tgate)
+
+* line gain from the first cycle
+* At the slow-wire crossings with twice the line capacitance the far end reaches only about
+* 80 % of the near-end level within the drive window, which put the whole sweep below the trip.
+tran 50p $&tgain
+meas tran tfirst when v(xrx.ckd)=$&vhalf fall=1
+let vfar = v(t0f) - v(c0f)
+let vsource = v(tsrc) - v(csrc)
+meas tran dfirst find vfar at=tfirst
+meas tran dsource find vsource at=tfirst
+let gain = dfirst/dsource
+echo "line_gain = $&gain"
+alterparam lgain = $&gain
+reset
+
 run
 
 * order in the first cycle: the sampling PMOS are off once trkb is at 90 % of the supply,

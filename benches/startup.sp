@@ -19,8 +19,9 @@
 .ic v(xlink.xrx.xrx3.qp)={(1-state)*vdd}
 .ic v(xlink.xrx.xcc.qn)={state*vdd}
 .ic v(xlink.xrx.xcc.qp)={(1-state)*vdd}
-.ic v(xlink.xtx.xcore.xdet.xr1.o)={state*vdd}
-.ic v(xlink.xtx.xcore.xdet.xr2.o)={state*vdd}
+* the races' output nodes by their names in the detector's extracted netlist
+.ic v(xlink.xtx.xcore.xdet.xr1_o)={state*vdd}
+.ic v(xlink.xtx.xcore.xdet.xr2_o)={state*vdd}
 .ic v(xlink.xtx.xcore.xdet.a0)={state*vdd}
 .ic v(xlink.xtx.xcore.xdet.a1)={state*vdd}
 .ic v(xlink.xtx.xcore.xdet.a2)={state*vdd}

@@ -8,14 +8,14 @@ XMg2 trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * sampling switches, open from the falling edge of trk
 * Inputs sit 150 mV either side of mid-supply, so at ss_cold each one needs the
 * device of the other polarity. The NMOS halves open first, straight from trk.
-XMs1n inp trk hp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, its charge lands equally on signal and reference
-XMs1p inp trkb hp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shortest low-vt PMOS
-XMs2n inn trk hn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
-XMs2p inn trkb hn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
-XMs3n refp trk hrp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
-XMs3p refp trkb hrp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
-XMs4n refn trk hrn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1n
-XMs4p refn trkb hrn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1p
+XMs1n inp trk hp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled with the PMOS, its charge lands equally on signal and reference
+XMs1p inp trkb hp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tripled, at ss and 105 C the 0.42 um device left the hold up to 8 % short of the line
+XMs2n inn trk hn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMs1n
+XMs2p inn trkb hn vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches XMs1p
+XMs3n refp trk hrp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMs1n
+XMs3p refp trkb hrp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches XMs1p
+XMs4n refn trk hrn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMs1n
+XMs4p refn trkb hrn vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches XMs1p
 
 * hold capacitors
 XC1 hp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF, twice the gates behind it so that the channel they draw at evaluation costs little overdrive

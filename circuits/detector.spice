@@ -92,18 +92,20 @@ XMfp out o vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 
 .subckt detector clk eq bit t c code0 code1 code2 code3 out outb leg0 leg1 leg2 leg3 vdd vss
 
-* tap divider: vh - vl = 2/20 of the supply, so the threshold scales with it
+* tap divider: vh - vl = 2/23 of the supply, so the threshold scales with it
+* The drawn detector trips later than its schematic; 23 units in place of 20 bring its
+* calibrated swing back into the code range.
 XR1 vdd r1 vss det_runit
 XR2 r1 r2 vss det_runit
 XR3 r2 r3 vss det_runit
 XR4 r3 r4 vss det_runit
 XR5 r4 r5 vss det_runit
 XR6 r5 r6 vss det_runit
-XR7 r6 vh vss det_runit
-XR8 vh vm vss det_runit
-XR9 vm vl vss det_runit
-XR10 vl r7 vss det_runit
-XR11 r7 r8 vss det_runit
+XR7 r6 r7 vss det_runit
+XR8 r7 vh vss det_runit
+XR9 vh vm vss det_runit
+XR10 vm vl vss det_runit
+XR11 vl r8 vss det_runit
 XR12 r8 r9 vss det_runit
 XR13 r9 r10 vss det_runit
 XR14 r10 r11 vss det_runit
@@ -112,7 +114,10 @@ XR16 r12 r13 vss det_runit
 XR17 r13 r14 vss det_runit
 XR18 r14 r15 vss det_runit
 XR19 r15 r16 vss det_runit
-XR20 r16 vss vss det_runit
+XR20 r16 r17 vss det_runit
+XR21 r17 r18 vss det_runit
+XR22 r18 r19 vss det_runit
+XR23 r19 vss vss det_runit
 Xdh vh vss det_unit8
 Xdm vm vss det_unit8
 Xdl vl vss det_unit8
@@ -123,15 +128,13 @@ Xchc c hc det_unit8
 XRht ht vm vss sky130_fd_pr__res_high_po w=0.35 l=2
 XRhc hc vm vss sky130_fd_pr__res_high_po w=0.35 l=2
 
-* bias branch, about 3 uA at tt
+* bias branch, about 6 uA at tt
+* Four units, not eight: the drawn race's wiring slowed it, and twice the current took about
+* 60 mV off the drawn detector's calibrated swing at tt.
 XRb1 vdd b1 vss det_runit
 XRb2 b1 b2 vss det_runit
 XRb3 b2 b3 vss det_runit
-XRb4 b3 b4 vss det_runit
-XRb5 b4 b5 vss det_runit
-XRb6 b5 b6 vss det_runit
-XRb7 b6 b7 vss det_runit
-XRb8 b7 nb vss det_runit
+XRb4 b3 nb vss det_runit
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clock, eq and lane 0's latched bit

@@ -3,15 +3,17 @@
 
 * delay, reset while the clock is high
 XMc rp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small next to the resistor
-XR rp x vss sky130_fd_pr__res_high_po w=0.35 l=32 $ about 30 kohm at nominal sheet resistance
+* The resistor sets the sample pulse. With low poly resistance and slow cold devices the pulse
+* is shortest (1.65 ns) while the comparator is slowest (1.46 ns near its trip), so it is sized there.
+XR rp x vss sky130_fd_pr__res_high_po w=0.35 l=64 $ about 60 kohm at nominal sheet resistance
 XMr x clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Schmitt trigger
 * Its input gates are the delay's capacitance. The long channels keep the stack current low
 * while x ramps. The PMOS gates lose their channel charge as x nears vdd minus the PMOS
 * threshold, so a fast corner that lowers that threshold adds charge to the ramp. This cancels
-* most of the resistor's corner spread, and eq starts 1.16 ns after the falling edge at ff_hot
-* and 1.61 ns at ss_cold.
+* most of the resistor's corner spread, and eq starts 1.62 ns after the falling edge at ff_hot
+* and 2.17 ns at ss_cold.
 XMp1 sp x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate charge sets the corner compensation
 XMp2 s x sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMp1
 XMn1 sn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit the current through the stack on the ramp

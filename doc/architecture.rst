@@ -15,7 +15,7 @@ crossed, lets the control generator cut the drive of all lanes (CON = CLK.OUT.OU
 **Threshold from a tap difference.** Each of the four race inputs (x1 and x2 on t0, y1 and y2 on
 c0) is coupled to its rail by 16 MIM unit cells (2 x 2 um, about 148 fF) and tied to a tap of a
 resistor divider while eq is high, that is while the line sits at mid-supply. The divider gives
-vh and vl, 2/20 of the supply apart (180 mV at 1.8 V). The ties are transmission gates (3 um,
+vh and vl, 2/23 of the supply apart (157 mV at 1.8 V). The ties are transmission gates (3 um,
 the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive.
 The ones race weighs x1 (tied to vl) against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
 input moves by a = Cc / Ctotal of its rail's swing, so a race trips when the differential reaches
@@ -38,7 +38,7 @@ capacitance on its outputs, and mirrors of the second stage's diodes that pull o
 race trips. A keeper holds the trip until the clock falls. Only the race of lane 0's latched bit
 (taken from driver 0's latch, after the mux) is enabled, from the rising edge until it trips, so
 the race current flows for about 1.2 ns a cycle at tt. The tails are mirrors of a bias branch (a
-poly resistor into an NMOS diode, about 3 uA); while a race is off a trickle of about 0.3 uA keeps
+poly resistor into an NMOS diode, about 6 uA); while a race is off a trickle of about 0.6 uA keeps
 its stages biased, so it starts the same way after any run of the other bit.
 
 **Slope inputs.** The race's delay makes the overshoot follow the slew, which follows the load.
@@ -48,7 +48,7 @@ proportion to the near end's slope and trips a steep line earlier. In scratch ru
 far-end swing spread between 0.5x and 2x load at code 8 from 140 to 97 mV at tt, 94 to 56 mV at
 ss_cold and 170 to 107 mV at ff_hot.
 
-**Budget.** The divider and the bias branch draw about 5.5 uA together; the races draw only
+**Budget.** The divider and the bias branch draw about 8 uA together; the races draw only
 while they run. Lanes 1 to 3 carry a copy of the four inputs with their legs and of the slope
 inputs, tied to their own rails, so that every lane's rails see the same load.
 
@@ -72,9 +72,11 @@ disturb the reading. Lanes 1 to 3 carry the same switch and capacitor as far-end
 Equalize and sample pulses
 --------------------------
 
-At each macro one delay, a poly resistor charging the input gates of a Schmitt trigger, sets the
+At the transmit macro a delay, a poly resistor charging the input gates of a Schmitt trigger, sets the
 start of the equalize pulse, about 1.3 ns after the falling edge at tt and 1.1 to 1.6 ns over the
-corners (equalize bench). At the receive macro the same delay ends the StrongARMs' sample pulse.
+corners (equalize bench). At the receive macro a delay of twice the resistance ends the
+StrongARMs' sample pulse and starts the far-end equalize pulse, 1.6 ns after the falling edge at
+ff_hot and 2.2 ns at ss_cold, so that the comparator decides at every corner crossing.
 The rising clock ends both equalize pulses within 0.1 ns. The equalizers sit in a deep n-well
 with the p-well tied to mid-supply, which removes the body effect that left 100 mV of the last
 bit at ss_cold; their both-ends time constant at ss_cold and 2x load is 0.37 ns.

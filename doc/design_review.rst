@@ -64,9 +64,11 @@ Serious findings
    * - R7
      - A configuration of kind models alone would never run the prbs row on the extracted core.
      - serious
-     - Each drawn cell will get its layout key in ``signoff/marnow.toml`` and a row in an analog
-       configuration.
-     - Waiting for the drawn core; listed in ``signoff/pending``.
+     - The driver, detector, control generator and receiver have their layout keys in
+       ``signoff/marnow.toml``, so every row simulates their extracted netlists; each drawn cell
+       also has a row of its own in ``signoff/marnow_core.toml``. The drawn comparator decides
+       too slowly at ss_cold and still enters the rows as its schematic, open.
+     - Every row of ``signoff/marnow.toml``; ``calcomp_in_rows`` in ``signoff/pending``.
    * - S1
      - With the receive clock 1 ns late, transmit equalizers that turn on 0.3 ns after the
        falling edge erase the line before the receivers sample, and far-end equalizers fight the
@@ -99,7 +101,7 @@ Minor findings
    * - M1
      - Cold metal is fast, so the slowest wire is ss at 105 C with high resistance.
      - The bus resistors carry the kit's met2 temperature coefficient.
-     - The crossing runs before the corners close; not run yet, listed in pending.
+     - ``make crossings``, recorded in ``doc/runs/crossings.md``.
    * - M2
      - Code, select and data changing on one edge would move a drive mid-cycle.
      - Data, pattern and select pass a latch transparent while the clock is low; the code

@@ -175,6 +175,11 @@ at tt:
 3. As 2, with the first stage's current doubled and its loads at 4 x 0.5 um: sigma 16 and
    11 mV, delay 0.61 ns.
 
+On the drawn detector with the four-unit bias branch the sigma is 5.9 and 7.8 mV and the delay
+0.67, 1.39 and 0.43 ns at tt, ss_cold and ff_hot (detector, in the clean run of the fault check
+on 2026-12-24): twice the current lowered the offset, and the wiring of the drawn race lengthened
+the delay.
+
 Larger devices for matching load the race's nodes and slow it, and a slower race makes the
 swing follow the load more (scratch, tt: 0.5x to 2x spread at code 8 of 97 mV with the slope
 pair and 140 mV without). The first design, with the smallest delay, is kept; its race offset
@@ -277,7 +282,10 @@ sigma 5.3 mV (435 uW); the divider and bias currents halved (477 uW, from a diff
 calibrated code and more comparator decisions on the random data, which toggle the 2 mm ret
 wire). With the race trickle and the divider of twenty units the sign-off run of 2026-12-24 gave
 516 uW (detector 106 uW). Most of what remains is the drivers, the equalize and sample pulse
-nets and the clock buffers. The row is open.
+nets and the clock buffers. With the drawn driver, detector, control generator and receivers in
+the rows, the wiring they carry and the doubled race bias raise it to 704 uW (detector 188,
+drivers 135, receivers 89 uW; power, tt, in the clean run of the fault check on 2026-12-24). The
+row is open.
 
 Drawn cells
 -----------
@@ -316,12 +324,66 @@ row on the extracted netlist (signoff run of signoff/marnow_core.toml):
 
 The drawn core in the link
 --------------------------
-The drawn cells pass their own rows, but in the whole link they move the calibration. With the
-extracted detector in the link, the calibrated swing at tt and 1x load was 392 mV at code 15, the
-end of the range (swing, tt, scratch configuration with every drawn cell's layout key): its
-input wiring lowers the inputs' share of the swing and its races are slower, so it trips about
-45 mV later on the near end (detector_cell row, extracted against schematic). With only the
-control generator, comparator, drivers and receivers extracted, the calibrated swing at ss_cold
-and 1x load fell to 227 mV. The drawn comparator also needs about 1.7 ns of sample pulse at
-ss_cold against the 1.4 ns that smpgen gives. The binding rows therefore still simulate the
-schematics, and the drawn core's place in them is open in signoff/pending.
+The drawn cells passed their own rows, but in the whole link they moved the calibration. The runs
+named "extracted trim" below are the trim bench at tt on a scratch configuration that gives only
+the detector its layout key, rerun by hand on an edited copy of its extracted netlist where
+stated.
+
+With the extracted detector the sweep ran from 441 mV at code 0 to 376 mV at code 15 at tt, with
+steps of about 4.5 mV, against 340 and 261 mV on the schematic. Removing the wiring capacitance of
+the races' inner nodes from the netlist gave 362 and 306 mV; removing that of the race inputs and
+legs gave 451 and 363 mV. The slower race, not the inputs' share of the swing, was most of it: a
+later decision lets the line run on for longer at the slew of the moment. Attempts, each an
+extracted trim at tt:
+
+1. Tap difference cut to 3/40 and to 2/40 of the supply: 359 to 327 mV and 307 to 294 mV. The
+   range shrank with the threshold, since a lower trip falls on the steep first part of the near
+   end's rise, where the trip time hardly moves with the code.
+2. Bias branch of four units in place of eight, which doubles the race currents: 381 to 320 mV at
+   tt, 333 to 269 mV at ss_cold and 424 to 351 mV at ff_hot. Three units gave 361 to 304 mV at tt.
+3. As 2 with the slope resistors doubled: 321 to 285 mV. On the schematic, switching each idle
+   leg to its rail instead of leaving it floating widened the tt sweep only from 81 to 92 mV
+   (trim, tt, scratch schematic).
+
+The detector now has the four-unit bias branch and a divider of 23 units (vh - vl = 2/23 of the
+supply): 346 to 297 mV at tt, 302 to 257 mV at ss_cold and 380 to 325 mV at ff_hot (trim, with
+the drawn driver, detector, control generator and receivers). In the swing bench the calibrated
+swing is 394, 331 and 279 mV at tt with 0.5x, 1x and 2x load, 334, 292 and 184 mV at ss_cold and
+401, 327 and 302 mV at ff_hot. At ss_cold with 2x load the near end never reaches the trip before
+the falling edge, so the swing is set by how far the driver gets within the half cycle. The range is some 45 mV wide
+against the 130 mV that the corners and loads span together, so rows swing and code_range stay
+open. The row detector_trip of the drawn detector alone moved its window with the taps: the
+schematic now trips at 198 to 231 mV scaled to 1.8 V, against 259 to 271 mV before.
+
+Calibration against the sweep at tt
+-----------------------------------
+With the drawn detector the calibration at tt ends at code 7 while the sweep's best code is 13
+(trim, tt). The far end of the calibrating link reached 291 and 295 mV at code 8, where the sweep
+copy reached 314 and 317 mV (the same run with the calibrating lane's far end written out). The
+comparator read both correctly. The calibration drives one polarity for eight cycles in a row,
+while the sweep alternates ones and zeros.
+A race trickle four times stronger left it as it was (calibrated code 8, best 15, extracted
+trim with the trickle devices shortened to 1 um), and the cause is not traced. With steps of
+about 4 mV such a difference is several codes, so row cal_code_error is open at tt.
+
+Sample pulse and comparator at the crossings
+--------------------------------------------
+The comparator bench found no trip at the three crossings with twice the line load (crossing
+runs of 2026-12-24). At ss_hot and ff_low_hot the bench's own stimulus was at fault: the far end
+reached only 77 and 80 % of the near-end level within the drive, so the whole sweep lay below
+the trip. The bench now measures the line's gain in a first short pass and scales its levels by
+it (line_gain 0.98 at tt, 0.77 at ss_hot). At ss_cold_fast_rc the comparator did not decide
+within the 1.2 ns sample pulse; the delay resistor in smpgen is now 64 um, for a pulse of 1.65 ns
+there against a slowest decision of 1.46 ns. At ss_hot the hold capacitors then still fell short
+of the line (284 against 317 mV), because the 0.42 um sampling switches could not recharge them
+within the high phase; the switches are now 1.26 um PMOS and 0.84 um NMOS, and the trip there is
+302.6 mV (calcomp, crossing configuration, cline=2).
+
+The drawn comparator decided in 2.0 to 2.6 ns at ss_cold against 0.9 to 1.4 ns for its schematic,
+from the wiring on its latch nodes (xa, xb, oa, ob and the tail, with the latch in a block of its
+own). It was redrawn with the latch and the isolation inverters on the input pairs' drains. Its
+own row holds at every corner (calcomp_cell, 299 to 312 mV), but it still decides in 1.84 to
+2.19 ns at ss_cold against a 1.95 ns pulse and misses decisions near its trip (calcomp, ss_cold,
+scratch configuration with the comparator's layout key). A pulse long enough for it would start
+the far-end equalize too late for the residual row. The comparator therefore still simulates its
+schematic in signoff/marnow.toml, and its place there is open in signoff/pending.

@@ -869,6 +869,12 @@ set mim_track(L) -2.15
 set mim_track(M) 0.575
 set mim_gaps {2.13 2.53 2.93}
 
+# Resistor pieces of 23 um, two to a schematic unit: the bias branch (ending at the row's
+# seventeenth piece), the tap divider, and the taps counted in pieces from the divider's top
+set bias_pieces 8
+set div_pieces 46
+array set div_taps {vh 15.5 vm 17.5 vl 19.5}
+
 # Columns of the array, left to right. Each race input has four columns, mirrored in pairs about
 # the array's centre, so that its coupling and each of its legs share one centroid with the
 # other inputs' (but for the 1-unit leg and the spare). Every column holds four coupling units
@@ -915,7 +921,7 @@ proc mim_columns {} {
 # of dummy units on top. The resistors sit right of the races. Nets cross the band on met3 (the
 # leg nodes on met1 and met3) and run down over the blocks on met4 to the risers they land on.
 proc draw_detector {} {
-    global block mim_pitch_x mim_pitch_y mim_track mim_gaps
+    global block mim_pitch_x mim_pitch_y mim_track mim_gaps bias_pieces div_pieces div_taps
 
     draw_detector_race
     set race_width [expr {$block(race,x_high) - $block(race,x_low)}]
@@ -1125,26 +1131,31 @@ proc draw_detector {} {
     set rx 85.5
     set ry 14.3
     set pitch 0.83
+    set bias_last 17
+    set bias_first [expr {$bias_last + 1 - $bias_pieces}]
+    set div_first [expr {$bias_last + 1}]
+    set div_last [expr {$div_first + $div_pieces - 1}]
     set ys [expr {$ry - 10.5}]
     foreach j {0 1} {
         box values 0 0 0 0
         getcell $short child 0 0 parent [format %.3fum [expr {$rx + $pitch * $j}]] [format %.3fum $ys]
     }
-    for {set j 2} {$j < 58} {incr j} {
+    for {set j $bias_first} {$j <= $div_last} {incr j} {
         box values 0 0 0 0
         getcell $long child 0 0 parent [format %.3fum [expr {$rx + $pitch * $j}]] [format %.3fum $ry]
     }
     set top_join [expr {$ry + 11.6}]
     set bottom_join [expr {$ry - 11.6}]
-    for {set j 2} {$j < 57} {incr j} {
-        if {$j == 17} continue
-        set first [expr {$j < 17 ? 2 : 18}]
+    for {set j $bias_first} {$j < $div_last} {incr j} {
+        if {$j == $bias_last} continue
+        set first [expr {$j < $bias_last ? $bias_first : $div_first}]
         set y [expr {($j - $first) % 2 ? $bottom_join : $top_join}]
         rect metal1 [expr {$rx + $pitch * $j - 0.125}] [expr {$y - 0.15}] \
             [expr {$rx + $pitch * ($j + 1) + 0.125}] [expr {$y + 0.15}]
     }
-    foreach {net j y} [list ht 0 [expr {$ys + 2.0}] hc 1 [expr {$ys + 2.0}] nb 17 $bottom_join \
-            vh 31.5 $bottom_join vm 33.5 $bottom_join vl 35.5 $bottom_join] {
+    foreach {net j y} [list ht 0 [expr {$ys + 2.0}] hc 1 [expr {$ys + 2.0}] \
+            nb $bias_last $bottom_join vh [expr {$div_first + $div_taps(vh)}] $bottom_join \
+            vm [expr {$div_first + $div_taps(vm)}] $bottom_join vl [expr {$div_first + $div_taps(vl)}] $bottom_join] {
         set x [expr {$rx + $pitch * $j}]
         via_stack $x $y
         rect metal4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$bus($net) + 0.25}]
@@ -1152,8 +1163,9 @@ proc draw_detector {} {
         lappend reached($net) [list $x metal4]
     }
     set vm_y [expr {$ry - 12.7}]
-    rect metal2 [expr {$rx - 0.16}] [expr {$vm_y - 0.14}] [expr {$rx + $pitch * 34 + 0.16}] [expr {$vm_y + 0.14}]
-    foreach j {0 1 34} {
+    set vm_piece [expr {$div_first + int($div_taps(vm)) + 1}]
+    rect metal2 [expr {$rx - 0.16}] [expr {$vm_y - 0.14}] [expr {$rx + $pitch * $vm_piece + 0.16}] [expr {$vm_y + 0.14}]
+    foreach j [list 0 1 $vm_piece] {
         via1 [expr {$rx + $pitch * $j}] $vm_y
     }
 
@@ -1206,13 +1218,13 @@ proc draw_detector {} {
     # under the resistors to the divider's foot
     set x_strap -1.8
     rect metal1 -2.1 0 $block(race,x_low) 0.48
-    rect metal1 [expr {2 * $race_width + $block(race,x_low)}] 0 [expr {$rx + $pitch * 57 + 0.3}] 0.48
+    rect metal1 [expr {2 * $race_width + $block(race,x_low)}] 0 [expr {$rx + $pitch * $div_last + 0.3}] 0.48
     rect metal1 -2.1 [expr {$logic_top - 0.48}] $block(logic,x_low) $logic_top
     rect metal2 [expr {$x_strap - 0.2}] 0.1 [expr {$x_strap + 0.2}] [expr {$ay - 1.1}]
     via1 $x_strap 0.24
     via1 $x_strap [expr {$logic_top - 0.24}]
     via2_vertical $x_strap [expr {$ay - 1.35}]
-    set x [expr {$rx + $pitch * 57}]
+    set x [expr {$rx + $pitch * $div_last}]
     rect metal1 [expr {$x - 0.125}] 0.4 [expr {$x + 0.125}] [expr {$ry - 13.3}]
 
     # vdd: the shared rail on to a met2 strap that feeds the foot of both resistor chains
@@ -1221,8 +1233,8 @@ proc draw_detector {} {
     rect metal1 [expr {2 * $race_width + $block(race,x_low)}] [expr {$vdd_y - 0.24}] [expr {$x_strap + 0.2}] [expr {$vdd_y + 0.24}]
     rect metal2 [expr {$x_strap - 0.2}] [expr {$y_feed - 0.14}] [expr {$x_strap + 0.2}] [expr {$vdd_y + 0.2}]
     via1 $x_strap $vdd_y
-    rect metal2 [expr {$x_strap - 0.2}] [expr {$y_feed - 0.14}] [expr {$rx + $pitch * 18 + 0.16}] [expr {$y_feed + 0.14}]
-    foreach j {2 18} {
+    rect metal2 [expr {$x_strap - 0.2}] [expr {$y_feed - 0.14}] [expr {$rx + $pitch * $div_first + 0.16}] [expr {$y_feed + 0.14}]
+    foreach j [list $bias_first $div_first] {
         via1 [expr {$rx + $pitch * $j}] $y_feed
     }
 
@@ -1266,11 +1278,12 @@ proc landing {name net shift logic_top} {
     return [list [expr {$x + $shift}] [expr {($low + $high) / 2}]]
 }
 
-# Calibration comparator, front block: the switch gate inverter, the sampling and share
-# switches, the tail and the four inputs, with the hold capacitors in a row over it. The switches
-# sit left of the inputs in two blocks, mirrored about each other and each mirrored about its
-# share switch, so that a signal node and the reference node it is shared with carry the same
-# wire. The inputs are split in halves and drawn common-centroid between dummies.
+# Calibration comparator, front block: the switch gate inverter, the sampling and share switches,
+# the tail, the four inputs and, in the middle of the inputs, the latch with its precharge and
+# isolation inverters, with the hold capacitors in a row over it. The switches sit left of the
+# inputs in two blocks, mirrored about each other and each mirrored about its share switch, so
+# that a signal node and the reference node it is shared with carry the same wire. The inputs are
+# split in halves and drawn common-centroid between dummies.
 proc draw_calcomp_front {} {
     global geometry net_track track_half rail_height
     begin_cell calcomp_front
@@ -1278,36 +1291,40 @@ proc draw_calcomp_front {} {
     set nl sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8
     set pl sky130_fd_pr__pfet_01v8_lvt
+    set switch_n 0.84
+    set switch_p 1.26
 
     # switch gate inverter
     transistor XMg1 n $n 0.42 0.15 1.0 {trkb trk vss}
     transistor XMg2 p $p 0.84 0.15 1.0 {trkb trk vdd}
 
     # sampling and share switches, signal side then reference side
-    transistor XMs1n n $nl 0.42 0.15 2.2 {inp trk hp}
-    transistor XMs1p p $pl 0.42 0.35 2.2 {inp trkb hp}
+    transistor XMs1n n $nl $switch_n 0.15 2.2 {inp trk hp}
+    transistor XMs1p p $pl $switch_p 0.35 2.2 {inp trkb hp}
     transistor XMq1 n $nl 1.2 0.15 3.3 {hp trkb hrn}
-    transistor XMs4n n $nl 0.42 0.15 4.4 {hrn trk refn}
-    transistor XMs4p p $pl 0.42 0.35 4.4 {hrn trkb refn}
-    transistor XMs3n n $nl 0.42 0.15 6.2 {refp trk hrp}
-    transistor XMs3p p $pl 0.42 0.35 6.2 {refp trkb hrp}
+    transistor XMs4n n $nl $switch_n 0.15 4.4 {hrn trk refn}
+    transistor XMs4p p $pl $switch_p 0.35 4.4 {hrn trkb refn}
+    transistor XMs3n n $nl $switch_n 0.15 6.2 {refp trk hrp}
+    transistor XMs3p p $pl $switch_p 0.35 6.2 {refp trkb hrp}
     transistor XMq2 n $nl 1.2 0.15 7.3 {hrp trkb hn}
-    transistor XMs2n n $nl 0.42 0.15 8.4 {hn trk inn}
-    transistor XMs2p p $pl 0.42 0.35 8.4 {hn trkb inn}
+    transistor XMs2n n $nl $switch_n 0.15 8.4 {hn trk inn}
+    transistor XMs2p p $pl $switch_p 0.35 8.4 {hn trkb inn}
 
     # tail
     transistor XMtp n $nl 0.42 0.15 9.4 {vdd trk tail}
     transistor XM5 n $n 1 0.15 10.4 {tail tgate vss}
 
-    # Inputs in halves, 1 3 2 4 4 2 3 1 between dummies, so that every input has its centroid
-    # in the middle and each drain stripe faces one of its own net. The precharge of xa and xb
-    # stands over them, mirrored.
+    # Inputs in halves, 1 3 2 4 | 4 2 3 1 between dummies, so that every input has its centroid
+    # in the middle and each drain stripe faces one of its own net. The latch stands in the gap,
+    # mirrored about the middle with a and b swapped, between the isolation inverters, whose vss
+    # and vdd stripes face oa and ob.
+    set middle 22.65
     transistor DMq1 nd $nl 1.2 1 11.825 {}
     set gates {1 hp 2 hn 3 hrn 4 hrp}
     set drains {1 xa 2 xb 3 xa 4 xb}
     set seen {}
     foreach input {1 3 2 4 4 2 3 1} k {0 1 2 3 4 5 6 7} {
-        set x [expr {13.675 + 1.85 * $k}]
+        set x [expr {13.675 + 1.85 * $k + ($k > 3 ? 2 * ($middle - 19.225) - 1.85 : 0)}]
         set half [expr {$input in $seen ? "b" : "a"}]
         lappend seen $input
         set gate [dict get $gates $input]
@@ -1318,51 +1335,73 @@ proc draw_calcomp_front {} {
             transistor XM$input$half n $nl 1.2 1 $x [list tail $gate $drain]
         }
     }
-    transistor DMq2 nd $nl 1.2 1 28.475 {}
-    transistor XM15 p $p 0.42 0.15 16.9 {xa smp vdd}
-    transistor XM16 p $p 0.42 0.15 23.4 {vdd smp xb}
+    transistor DMq2 nd $nl 1.2 1 [expr {2 * $middle - 11.825}] {}
+
+    # latch and isolation inverters, NMOS
+    transistor XM17 n $n 0.42 0.15 [expr {$middle - 2.0}] {sa oa vss}
+    transistor XM9 n $n 1.5 0.25 [expr {$middle - 0.7}] {oa ob xa}
+    transistor XM10 n $n 1.5 0.25 [expr {$middle + 0.7}] {xb oa ob}
+    transistor XM19 n $n 0.42 0.15 [expr {$middle + 2.0}] {vss ob sb}
+
+    # PMOS over them, then the precharge of oa and ob and of xa and xb
+    transistor XM18 p $p 0.84 0.15 [expr {$middle - 2.0}] {sa oa vdd}
+    transistor XM11 p $pl 0.42 0.35 [expr {$middle - 0.7}] {oa ob vdd}
+    transistor XM12 p $pl 0.42 0.35 [expr {$middle + 0.7}] {vdd oa ob}
+    transistor XM20 p $p 0.84 0.15 [expr {$middle + 2.0}] {vdd ob sb}
+    transistor XM13 p $p 0.42 0.15 [expr {$middle - 3.1}] {oa smp vdd}
+    transistor XM14 p $p 0.42 0.15 [expr {$middle + 3.1}] {vdd smp ob}
+    transistor XM15 p $p 0.42 0.15 [expr {$middle - 4.1}] {xa smp vdd}
+    transistor XM16 p $p 0.42 0.15 [expr {$middle + 4.1}] {vdd smp xb}
 
     # Tracks. In the gate channel the held nodes lie in pairs that are shared with each other,
     # hp and hrn, then hrp and hn, between inputs that stand still while they hold: inn, refn
-    # and inp. The tail lies over xa and a second tail track under xb, so that both see it alike.
-    foreach {net index} {trkb 1 inp 0 hp 1 hrn 0 refn 1 refp 0 hrp 1 hn 0 inn 1 vdd 4 tail 0
-                         xa 1 xb 2} {
+    # and inp. oa and ob lie on either side of smp, so that its edge reaches both alike. In the
+    # NMOS channel the latch's drains take short pads next to the devices, and xa, xb and the
+    # tail lie an empty track apart, because coupling between xa and xb counts twice in the
+    # latch's differential load. sa and sb leave in the PMOS channel, an empty track apart, for the NOR latch
+    # in the back block.
+    foreach {net index} {trkb 1 inp 0 hp 1 hrn 0 refn 1 refp 0 hrp 1 hn 0 inn 1 vdd 4
+                         oa 0 sa 0 sb 0 ob 0 xa 1 xb 3 tail 5} {
         track $net n $index
     }
-    foreach {net index} {tgate 0 inn 1 hp 2 hrn 3 refn 4 hrp 5 hn 6 inp 7 trk 8 trkb 9 smp 10} {
+    foreach {net index} {tgate 0 inn 1 hp 2 hrn 3 refn 4 hrp 5 hn 6 inp 7 trk 8 trkb 9 smp 10
+                         oa 9 ob 11} {
         track $net g $index
     }
-    foreach net {trkb inp hp hrn refn refp hrp hn inn xa xb} {
-        track $net p 0
+    foreach {net index} {trkb 0 inp 0 hp 0 hrn 0 refn 0 refp 0 hrp 0 hn 0 inn 0
+                         xa 0 oa 0 ob 0 xb 0 sa 2 sb 4} {
+        track $net p $index
     }
     foreach {net x} {trkb 0.45 inp 1.65 hp 2.75 hrn 3.85 refn 4.95 refp 5.65 hrp 6.75 hn 7.85
-                     inn 8.95 vdd 9.65 xa 16.45 xb 23.85} {
+                     inn 8.95 vdd 9.65} {
         riser_at $net $x
     }
 
-    # Equal spans for the held nodes and their neighbours, which every capacitor drop crosses.
-    # xa, xb and smp run on to the right end, where the back block takes them over.
+    # latch risers midway between gate wires
+    foreach {net offset} {xa -4.7 sa -2.6 oa -1.35 ob 1.35 sb 2.6 xb 4.7} {
+        riser_at $net [expr {$middle + $offset}]
+    }
+
+    # Equal spans for the held nodes and their neighbours, which every capacitor drop crosses,
+    # for xa and xb, and for sa and sb up to the right end
+    set right [expr {2 * $middle - 11.825 + 0.6}]
     foreach net {inn hp hrn refn hrp hn inp} {
         reach $net g 1.65
-        reach $net g 28.3
+        reach $net g [expr {$middle + 8.15}]
+    }
+    foreach net {xa xb} {
+        reach $net n [expr {$middle - 8.33}]
+        reach $net n [expr {$middle + 8.33}]
+    }
+    foreach net {sa sb} {
+        reach $net p [expr {$middle - 2.6}]
+        reach $net p $right
     }
     reach tgate g -0.4
     reach smp g -1.8
-    reach smp g 29.3
-    foreach net {xa xb} {
-        reach $net n 14.32
-        reach $net n 29.3
-    }
 
     build_cell calcomp_front
     set vdd_y $geometry(vdd_rail)
-
-    # second tail track, under xb, from XM5's stub on
-    set upper [track_y n 0]
-    set lower [track_y n 3]
-    rect metal2 [expr {10.18 - 0.16}] [expr {$lower - $track_half}] [expr {27.27 + 0.16}] [expr {$lower + $track_half}]
-    rect metal1 [expr {10.18 - 0.13}] $lower [expr {10.18 + 0.13}] $upper
-    via1 10.18 $lower
 
     # XMtp's drain up on met3 into the PMOS row and on met1 to the vdd rail, which keeps met3
     # clear of the capacitors
@@ -1396,7 +1435,7 @@ proc draw_calcomp_front {} {
     set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.3 l 4.3]
     set pitch 6.16
     set cap_y [expr {$vdd_y + $rail_height / 2 + 2.8}]
-    set first [expr {20.15 - 2.5 * $pitch + 0.73}]
+    set first [expr {$middle - 2.5 * $pitch + 0.73}]
     foreach net {{} hp hrn hrp hn {}} k {0 1 2 3 4 5} {
         set x [expr {$first + $pitch * $k}]
         box values 0 0 0 0
@@ -1405,7 +1444,7 @@ proc draw_calcomp_front {} {
             rect metal4 [expr {$x + 1.0}] [expr {$cap_y - 0.25}] [expr {$x + 2.8}] [expr {$cap_y + 0.25}]
             continue
         }
-        set drop [dict get {hp 12.0 hrn 18.3 hrp 22.0 hn 28.3} $net]
+        set drop [expr {$middle + [dict get {hp -8.15 hrn -3.65 hrp 3.65 hn 8.15} $net]}]
         set ty [track_y g $net_track($net,g)]
         rect metal4 [expr {$drop - 0.2}] $ty [expr {$drop + 0.2}] [expr {$cap_y - 1.8}]
         via2 $drop $ty
@@ -1423,84 +1462,52 @@ proc draw_calcomp_front {} {
     keep_block front
 }
 
-# Calibration comparator, back block: the cross-coupled latch, isolation inverters, NOR latch and
-# output buffer. Its gate channel holds four tracks against the front block's eleven, which keeps
-# the latch nodes short.
+# Calibration comparator, back block: the NOR latch and the output buffer, which take sa and sb
+# from the front block on its gate channel's two lowest tracks
 proc draw_calcomp_back {} {
     begin_cell calcomp_back
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
-    set pl sky130_fd_pr__pfet_01v8_lvt
-
-    # Cross-coupled latch between dummies, mirrored with the drains outside, so that the stripes
-    # of oa and ob never face each other. The precharge of oa and ob stands over the dummies.
-    transistor DMn1 nd $n 1.5 0.25 1.0 {}
-    transistor XM9 n $n 1.5 0.25 2.2 {oa ob xa}
-    transistor XM10 n $n 1.5 0.25 3.4 {xb oa ob}
-    transistor DMn2 nd $n 1.5 0.25 4.6 {}
-    transistor XM13 p $p 0.42 0.15 1.0 {vdd smp oa}
-    transistor XM11 p $pl 0.42 0.35 2.2 {oa ob vdd}
-    transistor XM12 p $pl 0.42 0.35 3.4 {vdd oa ob}
-    transistor XM14 p $p 0.42 0.15 4.6 {ob smp vdd}
-
-    # isolation inverters, ob's first so that oa and ob run equal lengths in the gate channel
-    transistor XM19 n $n 0.42 0.15 5.8 {vss ob sb}
-    transistor XM20 p $p 0.84 0.15 5.8 {vdd ob sb}
-    transistor XM17 n $n 0.42 0.15 6.9 {vss oa sa}
-    transistor XM18 p $p 0.84 0.15 6.9 {vdd oa sa}
 
     # NOR latch
-    transistor XM21 n $n 0.42 0.15 8.0 {qn sa vss}
-    transistor XM24 p $p 0.84 0.15 8.0 {vdd sa pn}
-    transistor XM22 n $n 0.42 0.15 9.1 {vss qp qn}
-    transistor XM23 p $p 0.84 0.15 9.1 {pn qp qn}
-    transistor XM26 n $n 0.42 0.15 10.2 {qp qn vss}
-    transistor XM27 p $p 0.84 0.15 10.2 {qp qn pp}
-    transistor XM25 n $n 0.42 0.15 11.3 {vss sb qp}
-    transistor XM28 p $p 0.84 0.15 11.3 {pp sb vdd}
+    transistor XM21 n $n 0.42 0.15 1.0 {qn sa vss}
+    transistor XM24 p $p 0.84 0.15 1.0 {vdd sa pn}
+    transistor XM22 n $n 0.42 0.15 2.1 {vss qp qn}
+    transistor XM23 p $p 0.84 0.15 2.1 {pn qp qn}
+    transistor XM26 n $n 0.42 0.15 3.2 {qp qn vss}
+    transistor XM27 p $p 0.84 0.15 3.2 {qp qn pp}
+    transistor XM25 n $n 0.42 0.15 4.3 {vss sb qp}
+    transistor XM28 p $p 0.84 0.15 4.3 {pp sb vdd}
 
     # output buffer, its PMOS in two halves, and the dummy that loads qn like qp
-    transistor XM29 n $n 0.42 0.15 12.4 {decb qp vss}
-    transistor XM30 p $p 0.84 0.15 12.4 {decb qp vdd}
-    transistor XM33 n $n 0.42 0.15 13.5 {vss qn qd}
-    transistor XM34 p $p 0.84 0.15 13.5 {vdd qn qd}
-    transistor XM31 n $n 1 0.15 14.6 {vss decb dec}
-    transistor XM32a p $p 1 0.15 14.6 {vdd decb dec}
-    transistor XM32b p $p 1 0.15 15.7 {dec decb vdd}
+    transistor XM29 n $n 0.42 0.15 5.4 {decb qp vss}
+    transistor XM30 p $p 0.84 0.15 5.4 {decb qp vdd}
+    transistor XM33 n $n 0.42 0.15 6.5 {vss qn qd}
+    transistor XM34 p $p 0.84 0.15 6.5 {vdd qn qd}
+    transistor XM31 n $n 1 0.15 7.6 {vss decb dec}
+    transistor XM32a p $p 1 0.15 7.6 {vdd decb dec}
+    transistor XM32b p $p 1 0.15 8.7 {dec decb vdd}
 
-    # oa and ob lie a track apart with smp between them, so that its edge reaches both alike.
-    # In the NMOS channel oa and ob take the lowest track, so that the tail's tracks can run on
-    # over and under xa and xb to the latch.
-    foreach {net index} {oa 4 ob 4 sb 0 sa 0 qp 0 dec 0 xa 1 qn 1 decb 1 xb 2 qd 3} {
+    foreach {net index} {qp 0 dec 0 qn 1 decb 1 qd 2} {
         track $net n $index
     }
-    foreach {net index} {oa 0 smp 1 ob 2 sa 0 sb 1 qn 2 qp 3 decb 0} {
+    foreach {net index} {sa 0 sb 1 qn 2 qp 3 decb 0} {
         track $net g $index
     }
-    foreach {net index} {oa 0 ob 0 sb 0 sa 0 qn 0 qp 0 decb 0 qd 0 dec 0 pn 1 pp 1} {
+    foreach {net index} {qn 0 qp 0 decb 0 qd 0 dec 0 pn 1 pp 1} {
         track $net p $index
     }
-    foreach {net x} {oa 0.4 ob 5.2 sb 6.35 sa 7.45 qn 8.55 qp 10.75 decb 11.85 qd 14.05
-                     dec 15.15} {
+    foreach {net x} {qn 1.55 qp 3.75 decb 4.85 qd 7.05 dec 8.15} {
         riser_at $net $x
     }
-    foreach net {oa ob} {
-        reach $net g 0.4
-        reach $net g 6.9
-    }
-    # xa and xb run on under ob's riser, as they pass under oa's
-    foreach net {xa xb} {
-        reach $net n 0.3
-        reach $net n 5.2
-    }
-    reach smp g 0.3
 
     build_cell calcomp_back
     keep_block back
 }
 
-# Calibration comparator: the back block abuts the front block on the right, xa and xb run on
-# across in the NMOS channel, smp steps down on met3 and the lower vdd rail rises on met1.
+# Calibration comparator: the back block abuts the front block on the right, sa and sb step down
+# on met3 from the front block's PMOS channel to the back block's gate channel, and the lower vdd
+# rail rises on met1.
 proc draw_calcomp {} {
     global block rail_height
     draw_calcomp_front
@@ -1517,32 +1524,20 @@ proc draw_calcomp {} {
     # the vss rails' tap strips meet end to end
     rect li [expr {$edge - 0.1}] [expr {$rail_height / 2 - 0.165}] [expr {$edge + 0.1}] [expr {$rail_height / 2 + 0.165}]
 
-    # xa and xb across, and the tail's tracks on over and under them to their ends
-    foreach net {xa xb} {
-        lassign $block(front,track,$net,n) y low high
-        lassign $block(back,track,$net,n) y2 low2 high2
-        rect metal2 $high [expr {$y - 0.14}] [expr {$shift + $low2}] [expr {$y + 0.14}]
+    # sa and sb down to the back block, on steps of equal length
+    foreach net {sa sb} x [list [expr {$edge - 1.05}] [expr {$edge - 0.35}]] {
+        lassign $block(front,track,$net,p) y_front low high
+        lassign $block(back,track,$net,g) y_back low2 high2
+        via2 $x $y_front
+        via2 $x $y_back
+        rect metal3 [expr {$x - 0.165}] $y_back [expr {$x + 0.165}] $y_front
+        rect metal2 $x [expr {$y_back - 0.14}] [expr {$shift + $low2}] [expr {$y_back + 0.14}]
     }
-    lassign $block(front,track,tail,n) y low high
-    set end [expr {$shift + $high2 + 0.16}]
-    foreach y [list $y [expr {$y - 3 * 0.46}]] {
-        rect metal2 $high [expr {$y - 0.14}] $end [expr {$y + 0.14}]
-    }
-
-    # smp down from the front block's track to the back block's
-    lassign $block(front,track,smp,g) y_front low high
-    lassign $block(back,track,smp,g) y_back low2 high2
-    set x [expr {$edge - 0.35}]
-    rect metal2 $x [expr {$y_front - 0.14}] $high [expr {$y_front + 0.14}]
-    rect metal2 $x [expr {$y_back - 0.14}] [expr {$shift + $low2}] [expr {$y_back + 0.14}]
-    via2 $x $y_front
-    via2 $x $y_back
-    rect metal3 [expr {$x - 0.165}] $y_back [expr {$x + 0.165}] $y_front
 
     # the back block's vdd rail up to the front block's, over one n-well
     rect metal1 [expr {$edge - 0.15}] [expr {$block(back,vdd_rail) - 0.24}] [expr {$edge + 0.35}] \
         [expr {$block(front,vdd_rail) + 0.24}]
-    set bottom [expr {[lindex $block(back,track,oa,p) 0] - 2.0}]
+    set bottom [expr {[lindex $block(back,track,qn,p) 0] - 2.0}]
     rect nwell [expr {$edge - 1.0}] $bottom [expr {$edge + 1.0}] [expr {$block(front,vdd_rail) + 0.42}]
 
     # ports, in the schematic's order
