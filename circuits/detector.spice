@@ -26,6 +26,9 @@ X2 a b det_unit8
 .subckt det_runit a b vss
 XR a b vss sky130_fd_pr__res_high_po w=0.35 l=46
 .ends det_runit
+.subckt det_rhalf a b vss
+XR a b vss sky130_fd_pr__res_high_po w=0.35 l=23
+.ends det_rhalf
 
 * One race input: coupled to its rail, tied to a tap while eq is high, and loaded by the legs
 * whose code bit is low. A leg lowers the input's share of the rail's swing, so it raises the
@@ -56,6 +59,7 @@ XMt1 s1 en k1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XMk1 k1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times the bias branch
 XMd1n n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps the stage's common mode near 0.85 V at ss_cold
 XMd1m m1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq1 n1 en m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ levels the first stage while the race is off, so it starts the same whatever it decided last
 
 * second stage, PMOS cross-coupled load and added gate capacitance
 XMc n2 m1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -92,9 +96,7 @@ XMfp out o vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 
 .subckt detector clk eq bit t c code0 code1 code2 code3 out outb leg0 leg1 leg2 leg3 vdd vss
 
-* tap divider: vh - vl = 2/23 of the supply, so the threshold scales with it
-* The drawn detector trips later than its schematic; 23 units in place of 20 bring its
-* calibrated swing back into the code range.
+* tap divider: vh - vl = 2.5/23 of the supply, so the threshold scales with it
 XR1 vdd r1 vss det_runit
 XR2 r1 r2 vss det_runit
 XR3 r2 r3 vss det_runit
@@ -102,22 +104,23 @@ XR4 r3 r4 vss det_runit
 XR5 r4 r5 vss det_runit
 XR6 r5 r6 vss det_runit
 XR7 r6 r7 vss det_runit
-XR8 r7 vh vss det_runit
-XR9 vh vm vss det_runit
-XR10 vm vl vss det_runit
-XR11 vl r8 vss det_runit
-XR12 r8 r9 vss det_runit
-XR13 r9 r10 vss det_runit
-XR14 r10 r11 vss det_runit
-XR15 r11 r12 vss det_runit
-XR16 r12 r13 vss det_runit
-XR17 r13 r14 vss det_runit
-XR18 r14 r15 vss det_runit
-XR19 r15 r16 vss det_runit
-XR20 r16 r17 vss det_runit
-XR21 r17 r18 vss det_runit
-XR22 r18 r19 vss det_runit
-XR23 r19 vss vss det_runit
+XR8 r7 vh vss det_rhalf
+XR9 vh rh vss det_rhalf
+XR10 rh vm vss det_runit
+XR11 vm vl vss det_runit
+XR12 vl r8 vss det_runit
+XR13 r8 r9 vss det_runit
+XR14 r9 r10 vss det_runit
+XR15 r10 r11 vss det_runit
+XR16 r11 r12 vss det_runit
+XR17 r12 r13 vss det_runit
+XR18 r13 r14 vss det_runit
+XR19 r14 r15 vss det_runit
+XR20 r15 r16 vss det_runit
+XR21 r16 r17 vss det_runit
+XR22 r17 r18 vss det_runit
+XR23 r18 r19 vss det_runit
+XR24 r19 vss vss det_runit
 Xdh vh vss det_unit8
 Xdm vm vss det_unit8
 Xdl vl vss det_unit8

@@ -15,7 +15,7 @@ crossed, lets the control generator cut the drive of all lanes (CON = CLK.OUT.OU
 **Threshold from a tap difference.** Each of the four race inputs (x1 and x2 on t0, y1 and y2 on
 c0) is coupled to its rail by 16 MIM unit cells (2 x 2 um, about 148 fF) and tied to a tap of a
 resistor divider while eq is high, that is while the line sits at mid-supply. The divider gives
-vh and vl, 2/23 of the supply apart (157 mV at 1.8 V). The ties are transmission gates (3 um,
+vh and vl, 2.5/23 of the supply apart (196 mV at 1.8 V). The ties are transmission gates (3 um,
 the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive.
 The ones race weighs x1 (tied to vl) against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
 input moves by a = Cc / Ctotal of its rail's swing, so a race trips when the differential reaches
@@ -39,7 +39,8 @@ race trips. A keeper holds the trip until the clock falls. Only the race of lane
 (taken from driver 0's latch, after the mux) is enabled, from the rising edge until it trips, so
 the race current flows for about 1.2 ns a cycle at tt. The tails are mirrors of a bias branch (a
 poly resistor into an NMOS diode, about 6 uA); while a race is off a trickle of about 0.6 uA keeps
-its stages biased, so it starts the same way after any run of the other bit.
+its stages biased, and a small PMOS shorts the first stage's outputs, so that it starts level
+whatever it decided last and after any run of the other bit.
 
 **Slope inputs.** The race's delay makes the overshoot follow the slew, which follows the load.
 Each race's first stage therefore has a second pair on high-pass copies of t0 and c0 (8 unit

@@ -345,15 +345,18 @@ extracted trim at tt:
    leg to its rail instead of leaving it floating widened the tt sweep only from 81 to 92 mV
    (trim, tt, scratch schematic).
 
-The detector now has the four-unit bias branch and a divider of 23 units (vh - vl = 2/23 of the
-supply): 346 to 297 mV at tt, 302 to 257 mV at ss_cold and 380 to 325 mV at ff_hot (trim, with
-the drawn driver, detector, control generator and receivers). In the swing bench the calibrated
-swing is 394, 331 and 279 mV at tt with 0.5x, 1x and 2x load, 334, 292 and 184 mV at ss_cold and
-401, 327 and 302 mV at ff_hot. At ss_cold with 2x load the near end never reaches the trip before
-the falling edge, so the swing is set by how far the driver gets within the half cycle. The range is some 45 mV wide
-against the 130 mV that the corners and loads span together, so rows swing and code_range stay
-open. The row detector_trip of the drawn detector alone moved its window with the taps: the
-schematic now trips at 198 to 231 mV scaled to 1.8 V, against 259 to 271 mV before.
+With the four-unit bias branch and a divider of 23 units (taps 2/23 of the supply apart) the
+sweep ran from 346 to 297 mV at tt, 302 to 257 mV at ss_cold and 380 to 325 mV at ff_hot, some
+45 mV wide (trim, with the drawn driver, detector, control generator and receivers), and the
+calibrated swing was 394, 331 and 279 mV at tt with 0.5x, 1x and 2x load, 334, 292 and 184 mV at
+ss_cold and 401, 327 and 302 mV at ff_hot (swing). The cause of the narrow range was found next
+(below, "Race that remembered its last decision"). With the first stage levelled while the race
+is off and the taps 2.5/23 apart, the sweep runs from 410 to 287 mV at tt, 314 to 261 mV at
+ss_cold and 452 to 314 mV at ff_hot (trim), and the calibrated swing is 332, 314 and 297 mV at
+tt, 308, 309 and 184 mV at ss_cold and 383, 316 and 294 mV at ff_hot (swing). At ff_hot with 0.5x
+load the calibration ends at code 15. At ss_cold with 2x load the near end never reaches the trip
+before the falling edge, so the swing is set by how far the driver gets within the half cycle,
+and the calibration goes to code 0.
 
 Calibration against the sweep at tt
 -----------------------------------
@@ -364,7 +367,24 @@ comparator read both correctly. The calibration drives one polarity for eight cy
 while the sweep alternates ones and zeros.
 A race trickle four times stronger left it as it was (calibrated code 8, best 15, extracted
 trim with the trickle devices shortened to 1 um), and the cause is not traced. With steps of
-about 4 mV such a difference is several codes, so row cal_code_error is open at tt.
+about 4 mV such a difference is several codes. With the first stage levelled while the race is
+off (next section) the calibration ends on the sweep's best code at tt and ff_hot; at ss_cold it
+ends at code 8 against 10, because the zeros search read 313 mV at code 8 as below the reference
+(trim), and row cal_code_error stays open there.
+
+Race that remembered its last decision
+--------------------------------------
+With its tail off, the drawn race's first stage kept part of the imbalance of its last
+decision on n1 and m1, whose wiring holds it longer than the schematic's devices alone. The next
+race then started tipped one way, which made the trip depend on the bit before and pressed the
+sixteen codes into some 45 mV of far-end swing. A 0.42 um PMOS that shorts n1 to m1 while the
+race is off removed it: on a copy of the extracted netlist the tt sweep ran from 407 to 286 mV
+in steps of up to 11 mV, and the calibration ended one code from the sweep's best (extracted trim
+with the short added and the taps 2.5/23 apart). Shorting n2 to m2 as well changed little. The
+detector now has the short in each race and its taps 2.5/23 of the supply apart. The short has a
+cost that is not yet understood: the race offset sigma rose from 5.9 and 7.8 mV to 17.0 and
+22.5 mV (detector, tt, 30 samples), and the swing over 10 mismatch samples spread from 324 to
+348 mV to 282 to 378 mV (swing, tt), so row swing_mismatch is open.
 
 Sample pulse and comparator at the crossings
 --------------------------------------------

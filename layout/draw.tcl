@@ -650,6 +650,7 @@ proc draw_detector_race {} {
     transistor DMr nd $nl 2 0.5 13.6 {}
     transistor XMd1n p $pl 4 0.35 5.9 {n1 n1 vdd}
     transistor XMd1m p $pl 4 0.35 8.7 {vdd m1 m1}
+    transistor XMq1 p $p 0.42 0.15 14.8 {n1 en m1}
 
     # first tail
     transistor XMt1a n $n 4 0.15 14.8 {s1 en k1}
@@ -873,7 +874,7 @@ set mim_gaps {2.13 2.53 2.93}
 # seventeenth piece), the tap divider, and the taps counted in pieces from the divider's top
 set bias_pieces 8
 set div_pieces 46
-array set div_taps {vh 15.5 vm 17.5 vl 19.5}
+array set div_taps {vh 14.5 vm 17.5 vl 19.5}
 
 # Columns of the array, left to right. Each race input has four columns, mirrored in pairs about
 # the array's centre, so that its coupling and each of its legs share one centroid with the
@@ -1146,6 +1147,11 @@ proc draw_detector {} {
     }
     set top_join [expr {$ry + 11.6}]
     set bottom_join [expr {$ry - 11.6}]
+    # A tap sits on its join, at the top or the bottom of the row as the chain turns there.
+    foreach net {vh vm vl} {
+        set tap_x($net) [expr {$div_first + $div_taps($net)}]
+        set tap_y($net) [expr {int($div_taps($net)) % 2 ? $bottom_join : $top_join}]
+    }
     for {set j $bias_first} {$j < $div_last} {incr j} {
         if {$j == $bias_last} continue
         set first [expr {$j < $bias_last ? $bias_first : $div_first}]
@@ -1154,8 +1160,8 @@ proc draw_detector {} {
             [expr {$rx + $pitch * ($j + 1) + 0.125}] [expr {$y + 0.15}]
     }
     foreach {net j y} [list ht 0 [expr {$ys + 2.0}] hc 1 [expr {$ys + 2.0}] \
-            nb $bias_last $bottom_join vh [expr {$div_first + $div_taps(vh)}] $bottom_join \
-            vm [expr {$div_first + $div_taps(vm)}] $bottom_join vl [expr {$div_first + $div_taps(vl)}] $bottom_join] {
+            nb $bias_last $bottom_join vh $tap_x(vh) $tap_y(vh) vm $tap_x(vm) $tap_y(vm) \
+            vl $tap_x(vl) $tap_y(vl)] {
         set x [expr {$rx + $pitch * $j}]
         via_stack $x $y
         rect metal4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$bus($net) + 0.25}]

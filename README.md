@@ -33,30 +33,31 @@ best figure.
 |---|---|---|---|---|---|
 | PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
 | PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 394 / 331 / 279 | 334 / 292 / 184 | 401 / 327 / 302 | missed |
-| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 324 to 348 | | | met |
-| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 331, 330 | | | met (tt) |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 332 / 314 / 297 | 308 / 309 / 184 | 383 / 316 / 294 | missed at ss_cold 2x, ff_hot 0.5x |
+| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 282 to 378 | | | missed |
+| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 307, 317 | | | met (tt) |
 | Calibration cycles from reset | at most 40 | 16 | 16 | 16 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 6 | 0 | 0 | missed at tt |
+| Calibrated code against the sweep's best | at most 1 LSB | 0 | 2 | 0 | missed at ss_cold |
 | Victim swing change, even against odd neighbours | at most 20 % | 5.4 % | 3.2 % | 3.7 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
-| Power with the mid-supply source | at most 400 uW | 704 | | | missed |
+| Power with the mid-supply source | at most 400 uW | 687 | | | missed |
 | Comparator trip, ones and zeros searches (schematic) | 290 to 310 mV | 302.3, 302.2 | 300.8, 300.8 | 302.3, 302.2 | met |
 | Comparator offset sigma, 30 mismatch samples (schematic) | at most 10 mV | 9.2 | | | met |
-| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.09 | 2.6 | 0.007 | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.11 | 2.9 | 0.007 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
-| Detector race offset sigma, ones and zeros | at most 5 mV | 5.9, 7.8 | | | missed |
-| Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.67 | 1.39 | 0.43 | missed |
+| Detector race offset sigma, ones and zeros | at most 5 mV | 17.0, 22.5 | | | missed |
+| Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.45 | 1.22 | 0.51 | missed |
 | PRBS words at 200 MHz (stretch) | 64 | 64 | 59 | 64 | stretch, missed at ss_cold |
 | Energy per bit against a full-swing inverter (stretch) | under 30 % | 212 % | | | stretch, missed |
 
-The power row splits as detector 188, drivers 135, receivers 89, sample pulse 62, transmit
-equalize pulse 55, clock buffers 74, mid-supply 37, comparator 33 and control 32 uW. Each drawn
+The power row splits as detector 180, drivers 126, receivers 89, sample pulse 62, transmit
+equalize pulse 55, clock buffers 74, mid-supply 36, comparator 33 and control 32 uW. Each drawn
 cell also passes DRC, LVS and a row of its own on its extracted netlist
 (signoff/marnow_core.toml, same run). The drawn comparator decides too slowly at ss_cold and
-still enters the rows as its schematic. Against the schematics, the drawn detector's slower race
-lets the line run on after the trip, and the sixteen codes now cover only about 45 mV of far-end
-swing, which is why the swing and code rows are open (doc/failures.rst).
+still enters the rows as its schematic. The drawn detector's race is slower than its schematic, and a
+short that levels its first stage while it is off keeps the sixteen codes spread over 53 to
+138 mV of far-end swing, but it raised the race offset, and the swing and code rows are open
+(doc/failures.rst).
 
 ## Using it
 
@@ -111,7 +112,7 @@ threshold, CON falls and the lines float and settle. The receivers and the calib
 comparator sample at the falling edge of the receive clock.
 
 **Swing detector.** Each of the four race inputs is coupled to its rail of lane 0 by 16 MIM unit
-cells and tied, while eq is high, to one of two taps of a resistor divider 2/23 of the supply
+cells and tied, while eq is high, to one of two taps of a resistor divider 2.5/23 of the supply
 apart. The ones race weighs the input on t (low tap) against the one on c (high tap), the zeros
 race the reverse, so a race trips when the differential reaches the tap difference divided by
 the inputs' share of the swing. The legs (1, 2, 4 and 8 unit cells on every input, switched to

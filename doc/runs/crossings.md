@@ -2,7 +2,9 @@
 
 Recorded from `make crossings` on 2026-12-24, after the detector's bias and divider change, the
 longer sample pulse and the wider comparator switches, with schematic netlists and the
-configuration crossing/marnow_crossing.toml. Each block's shortest bench ran once at each
+configuration crossing/marnow_crossing.toml. The detector's lines are from a rerun of its bench
+alone (`signoff sim crossing/marnow_crossing.toml detector --corner C`) after the short that levels
+its races' first stage while they are off and the taps 2.5/23 of the supply apart. Each block's shortest bench ran once at each
 crossing, with twice the nominal line capacitance where the bench has a line (equalize and
 calcomp). The crossings are ss at 1.62 V and 105 C with high resistance and capacitance (ss_hot,
 the slowest wire), ff at 1.62 V and 105 C with high resistance and capacitance (ff_low_hot, a
@@ -14,8 +16,8 @@ cline=2`), since each run empties the folder of the one before.
 
 | Bench | Figure | ss_hot | ff_low_hot | ss_cold_fast_rc |
 |---|---|---|---|---|
-| detector | trip, ones and zeros race (mV, code 8) | 260.3, 260.3 | 224.8, 224.8 | 280.4, 280.4 |
-| detector | crossing to CON (ns) | 0.480 | 0.261 | 0.618 |
+| detector | trip, ones and zeros race (mV, code 8) | 275.8, 275.8 | 268.3, 268.3 | 301.1, 301.1 |
+| detector | crossing to CON (ns) | 0.269 | 0.167 | 0.486 |
 | equalize | equalize start, transmit and receive (ns) | 1.79, 2.47 | 1.49, 2.15 | 1.44, 1.88 |
 | equalize | sample pulse width (ns) | 2.35 | 2.06 | 1.65 |
 | equalize | both-ends time constant (ns) | 0.535 | 0.438 | 0.218 |
@@ -26,8 +28,7 @@ cline=2`), since each run empties the folder of the one before.
 | calcomp | trip move for 35 mV of common mode (mV) | 0.75 | 0.74 | 3.46 |
 | rx_offset | offset without mismatch (mV) | 0.04 | 0.02 | 0.06 |
 
-Every block works at every crossing. The loop delay is longer than at the corners at ss_hot and
-ss_cold_fast_rc, and at ss_hot the both-ends time constant is 0.54 ns, longer than the 0.4 ns the
+Every block works at every crossing. At ss_hot the both-ends time constant is 0.54 ns, longer than the 0.4 ns the
 plan asks at ss_cold, although the residual stays under 2 mV.
 
 The first run of this kind (before the changes) found no comparator trip at any crossing. At
