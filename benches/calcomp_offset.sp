@@ -3,12 +3,14 @@
 .param T={tclk_ns*1n} cycles=24 span=0.072
 .param rline=500 cline=300f
 
-* supply and receive clock, with the macro's sample pulse generator
+* supply and receive clock, with the macro's sample pulse generator and the comparator's window
 vsup vdd 0 {vdd}
 vclk clk0 0 pulse(0 {vdd} {T} 100p 100p {T/2-100p} {T})
 xck1 clk0 0 0 vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
 xck2 ck1 0 0 vdd vdd ckd sky130_fd_sc_hd__clkbuf_4
 xsg ckd smp eq vdd 0 smpgen
+xcw1 ckd cwz 0 0 vdd vdd smc sky130_fd_sc_hd__nor2_1
+xcw2 smp smc 0 0 vdd vdd cwz sky130_fd_sc_hd__nor2_1
 cckd ckd 0 15f
 csmp smp 0 90f
 ceq eq 0 60f
@@ -30,7 +32,7 @@ crefp refp 0 10f
 crefn refn 0 10f
 
 * comparator, dec loaded with the ret wire
-xcc ckd smp inp inn refp refn dec vdd 0 calcomp
+xcc ckd smc inp inn refp refn dec vdd 0 calcomp
 cret dec 0 160f
 
 .csparam half={vdd/2}

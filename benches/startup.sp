@@ -1,7 +1,7 @@
 * Marnow start-up bench: the link from power-up with its latches set one way or the other
-* state = 0 or 1 sets every latch of the receivers, the comparator and the detector (and the
-* drivers' data latches) to one state before the first edge; the link must then calibrate and
-* carry its data. The record holds the calibration and eleven data words.
+* state = 0 or 1 sets every latch of the receivers, the comparator and its window, and the
+* detector (and the drivers' data latches) to one state before the first edge; the link must
+* then calibrate and carry its data. The record holds the calibration and eleven data words.
 .include ../circuits/link.spice
 .include fixture.spice
 .include stimulus/prbs.spice
@@ -19,6 +19,8 @@
 .ic v(xlink.xrx.xrx3.qp)={(1-state)*vdd}
 .ic v(xlink.xrx.xcc.qn)={state*vdd}
 .ic v(xlink.xrx.xcc.qp)={(1-state)*vdd}
+.ic v(xlink.xrx.smc)={state*vdd}
+.ic v(xlink.xrx.cwz)={(1-state)*vdd}
 * the races' output nodes by their names in the detector's extracted netlist
 .ic v(xlink.xtx.xcore.xdet.xr1_o)={state*vdd}
 .ic v(xlink.xtx.xcore.xdet.xr2_o)={state*vdd}

@@ -24,7 +24,16 @@ cwq3 q3 vss 5f
 
 * calibration comparator on lane 0's far end against the reference, swapped for the zeros search
 xsw swp vrefp vrefn refp refn vcm vss refswap
-xcc ckd smp t0 c0 refp refn ret vcm vss calcomp
+xcc ckd smc t0 c0 refp refn ret vcm vss calcomp
+
+* The comparator's decision window, a NOR latch set by the sample pulse and cleared by the rising
+* clock. The comparator holds the line on its capacitors from the falling edge, so unlike the
+* receivers it needs nothing of the line once the far-end equalize starts, and it may decide over
+* the rest of the low half. Drawn and extracted, it decides in up to 2.2 ns at ss_cold, past the
+* end of the 1.95 ns sample pulse.
+xcw1 ckd cwz vss vss vcm vcm smc sky130_fd_sc_hd__nor2_1
+xcw2 smp smc vss vss vcm vcm cwz sky130_fd_sc_hd__nor2_1
+cwsmc smc vss 5f
 cwrefp refp vss 10f
 cwrefn refn vss 10f
 cwswp swp vss 5f
@@ -44,11 +53,12 @@ xcl3 t3 c3 vss rxdummy
 .ends rxmacro
 
 * The calibration comparator's input while it tracks: an open NMOS switch and a hold capacitor.
-* The MIM is a little larger than the comparator's own to stand in for the switch's PMOS, the
-* share switch and the gate behind it (within 4 % of the comparator's input at each corner).
+* The MIM stands in for the comparator's hold capacitor, switches and input gates, and for about
+* 29 fF of wiring on its inputs and hold nodes in the drawn cell, the two cross couplings
+* between the rails counted twice.
 .subckt rxdummy t c vss
 XMt t vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMc c vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCt t vss sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCc c vss sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCt t vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCc c vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends rxdummy

@@ -70,6 +70,17 @@ open at the falling edge, and the StrongARM fires on the capacitors shortly afte
 reference then reach the decision through the same impedance, and receiver 0's decision cannot
 disturb the reading. Lanes 1 to 3 carry the same switch and capacitor as far-end load.
 
+**Decision window.** The comparator does not share the receivers' sample pulse. A NOR latch at the
+receive macro, set by the sample pulse and cleared by the rising clock, keeps its tail on for the
+rest of the low half. Once the switches are open the comparator needs nothing of the line, so the
+far-end equalize may start under it. Drawn and extracted, it decides in up to 2.2 ns at ss_cold,
+and the sample pulse lasts 1.95 ns there (it starts about 0.2 ns after the falling edge and ends
+with the delay at 2.2 ns). The window ends 5 ns after the falling edge at 100 MHz. The decision
+passes to an SR latch that holds dec through the precharge, and the logic reads it at the next
+rising edge of the transmit clock. The precharge now follows the rising clock, when the switches
+already track again, so its kick reaches the line through the closed switches instead of the hold
+capacitors alone.
+
 Equalize and sample pulses
 --------------------------
 
@@ -97,4 +108,8 @@ Cycle at 100 MHz, tt
    * - 5.0 ns
      - falling edge: the comparator's switches open, receivers and comparator fire
    * - about 6.3 ns
-     - eq rises at both ends, the sample pulse ends, the ties close
+     - eq rises at the near end, the ties close
+   * - about 6.8 ns
+     - eq rises at the far end and the sample pulse ends; the comparator's window stays open
+   * - 10.0 ns
+     - rising edge: the comparator's window closes and it precharges

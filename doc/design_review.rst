@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, a second set of cases was read against it
 after the first whole link (R8 to R20), and the revision of the detector, the comparator's front
 end and the pulse generators (``doc/architecture.rst``) was read once more by one reviewer with
-only the specification and the plans (A1 to A12). Each finding below is stated for Marnow as
+only the specification and the plans (A1 to A12). The comparator's decision window was read by
+one more reviewer with only the specification and the changed plan (W1 to W7). Each finding below is stated for Marnow as
 built. Figures come from the sign-off run recorded in ``doc/runs/signoff.md`` unless another run
 is named; every finding that is not closed stands in ``signoff/pending`` as well.
 
@@ -64,11 +65,12 @@ Serious findings
    * - R7
      - A configuration of kind models alone would never run the prbs row on the extracted core.
      - serious
-     - The driver, detector, control generator and receiver have their layout keys in
-       ``signoff/marnow.toml``, so every row simulates their extracted netlists; each drawn cell
-       also has a row of its own in ``signoff/marnow_core.toml``. The drawn comparator decides
-       too slowly at ss_cold and still enters the rows as its schematic, open.
-     - Every row of ``signoff/marnow.toml``; ``calcomp_in_rows`` in ``signoff/pending``.
+     - The driver, detector, control generator, receiver and calibration comparator have their
+       layout keys in ``signoff/marnow.toml``, so every row simulates their extracted netlists;
+       each drawn cell also has a row of its own in ``signoff/marnow_core.toml``. The drawn
+       comparator decided too slowly for the sample pulse at ss_cold until it got a decision
+       window of its own (W1 to W7).
+     - Every row of ``signoff/marnow.toml``.
    * - S1
      - With the receive clock 1 ns late, transmit equalizers that turn on 0.3 ns after the
        falling edge erase the line before the receivers sample, and far-end equalizers fight the
@@ -280,3 +282,57 @@ Findings on the revision
      - minor
      - Shorter benches, as R13.
      - Recorded sign-off run.
+
+Findings on the comparator's decision window
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The rising receive clock clears the window and precharges the comparator on the edge at
+       which the logic reads the decision, and 0.5 ns earlier with the receive clock leading.
+     - serious
+     - Already handled: the comparator's NOR latch holds dec through the precharge until the
+       next decision (R6), which the plan did not say. The plan now does.
+     - Row ``swing_skew`` (trim at -0.5 and +0.5 ns of receive-clock skew).
+   * - W2
+     - At 200 MHz the low half is 2.5 ns, close to the 2.2 ns decision at ss_cold.
+     - minor
+     - Not changed. The window still lasts longer than the sample pulse that it replaces.
+     - Stretch row ``prbs_200mhz``.
+   * - W3
+     - The window latch has no defined state at power-up.
+     - minor
+     - The first rising clock clears it, before the first decision is read. The start-up bench
+       sets it both ways.
+     - Row ``startup`` (latches in either state).
+   * - W4
+     - The far-end equalize starts while a decision near the trip is still open.
+     - minor
+     - Not changed. The switches are open from the falling edge, so the step reaches the hold
+       capacitors only through the switches' own capacitance.
+     - Rows ``comparator_trip`` and ``comparator_trip_zero`` (the bench runs the far-end
+       equalizers).
+   * - W5
+     - The precharge kick now reaches lane 0's far end through the tracking switches, after the
+       drive starts when the receive clock lags.
+     - minor
+     - Not changed.
+     - Rows ``swing`` and ``swing_skew``.
+   * - W6
+     - Slow decisions near the trip keep the comparator's stages active longer.
+     - minor
+     - Not changed. The StrongARM draws no current once it has decided.
+     - Comparator group of the power bench.
+   * - W7
+     - The plan's pulse times did not agree with each other.
+     - minor
+     - The plan gives the equalize bench's times at tt and the sample pulse's length at ss_cold.
+     - Equalize bench.

@@ -405,5 +405,9 @@ own). It was redrawn with the latch and the isolation inverters on the input pai
 own row holds at every corner (calcomp_cell, 299 to 312 mV), but it still decides in 1.84 to
 2.19 ns at ss_cold against a 1.95 ns pulse and misses decisions near its trip (calcomp, ss_cold,
 scratch configuration with the comparator's layout key). A pulse long enough for it would start
-the far-end equalize too late for the residual row. The comparator therefore still simulates its
-schematic in signoff/marnow.toml, and its place there is open in signoff/pending.
+the far-end equalize too late for the residual row. The comparator does not need the line once
+its switches are open, so it now decides in a window of its own, a NOR latch at the receive
+macro set by the sample pulse and cleared by the rising clock. Drawn and extracted, it trips at
+303.1 and 303.5 mV at tt, 299.2 and 306.5 mV at ss_cold and 306.2 and 302.3 mV at ff_hot (ones
+and zeros), and its tail starts 128, 290 and 67 ps after the switches open (calcomp at each
+corner, signoff/marnow.toml). It enters every row as its extracted netlist.

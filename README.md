@@ -53,8 +53,9 @@ best figure.
 The power row splits as detector 180, drivers 126, receivers 89, sample pulse 62, transmit
 equalize pulse 55, clock buffers 74, mid-supply 36, comparator 33 and control 32 uW. Each drawn
 cell also passes DRC, LVS and a row of its own on its extracted netlist
-(signoff/marnow_core.toml, same run). The drawn comparator decides too slowly at ss_cold and
-still enters the rows as its schematic. The drawn detector's race is slower than its schematic, and a
+(signoff/marnow_core.toml, same run). The drawn comparator decides in a window of its own that
+lasts until the rising clock, because extracted it needs up to 2.2 ns at ss_cold, longer than the
+receivers' sample pulse. The drawn detector's race is slower than its schematic, and a
 short that levels its first stage while it is off keeps the sixteen codes spread over 53 to
 138 mV of far-end swing, but it raised the race offset, and the swing and code rows are open
 (doc/failures.rst).
@@ -134,8 +135,10 @@ reference through transmission gates while the receive clock is high. At the fal
 switches open and each signal capacitor is shorted to the opposite reference capacitor, so that
 each side of a four-input StrongARM holds the mean of one signal and one reference sample. The
 decision is then balanced near mid-supply, the line's common mode cancels, and receiver 0's
-decision cannot disturb the reading. An SR latch holds dec for the logic, which reads it half a
-cycle later over the 2 mm ret wire.
+decision cannot disturb the reading. The StrongARM's tail stays on from the sample pulse to the
+next rising clock (a NOR latch at the receive macro), so the far-end equalize may start while it
+decides. An SR latch holds dec for the logic, which reads it half a cycle later over the 2 mm ret
+wire.
 
 **Skew.** The link is specified for up to 0.5 ns of skew either way between the two macros'
 clocks; the calibration runs at the same skew and absorbs it.
