@@ -170,8 +170,10 @@ Findings on the first whole link
      - A clean CI run took 266 CPU-minutes.
      - serious
      - Benches stop two cycles after the calibration (swing, xtalk), 20 data cycles for power,
-       a ten-cycle energy record, one thread each.
-     - Wall and CPU time of each recorded sign-off run (``doc/runs/signoff.md``).
+       a ten-cycle energy record, one thread each. That gave 110 CPU-minutes on the schematics;
+       with every drawn cell extracted in the rows the run on cd411a7 took 232, open.
+     - Wall and CPU time of each recorded sign-off run (``doc/runs/signoff.md``);
+       ``ci_cpu_time`` in ``signoff/pending``.
    * - R14
      - Charged plates alone took 82 uW.
      - serious

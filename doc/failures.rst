@@ -276,16 +276,17 @@ The sweep now covers 276 to 321 mV in 3 mV steps.
 Power over the limit
 --------------------
 Power at tt after the revision, from the power bench fed group by group, was 539 uW with the
-detector at 123 uW. Attempts, each a power run at tt: race currents halved and the copies on
-lanes 1 to 3 tied to their own rails (516 uW); receivers shrunk to half their widths, offset
-sigma 5.3 mV (435 uW); the divider and bias currents halved (477 uW, from a different
-calibrated code and more comparator decisions on the random data, which toggle the 2 mm ret
-wire). With the race trickle and the divider of twenty units the sign-off run of 2026-12-24 gave
-516 uW (detector 106 uW). Most of what remains is the drivers, the equalize and sample pulse
-nets and the clock buffers. With the drawn driver, detector, control generator and receivers in
-the rows, the wiring they carry and the doubled race bias raise it to 704 uW (detector 188,
-drivers 135, receivers 89 uW; power, tt, in the clean run of the fault check on 2026-12-24). The
-row is open.
+detector at 123 uW. Attempts, each a power run at tt: race currents halved and the copies on lanes
+1 to 3 tied to their own rails (516 uW); receivers shrunk to half their widths, offset sigma 5.3
+mV (435 uW); the divider and bias currents halved (477 uW, from a different calibrated code and
+more comparator decisions on the random data, which toggle the 2 mm ret wire). With the race
+trickle and the divider of twenty units the sign-off run of 2026-12-24 gave 516 uW (detector 106
+uW). Most of what remains is the drivers, the equalize and sample pulse nets and the clock
+buffers. With the drawn driver, detector, control generator and receivers in the rows, the wiring
+they carry and the doubled race bias raise it to 704 uW (detector 188, drivers 135, receivers 89
+uW; power, tt, in the clean run of the fault check on 2026-12-24). With the drawn comparator and
+its window it is 730 uW (comparator 60 uW, below, "Comparator power in its own window"; power, tt,
+sign-off run on cd411a7). The row is open.
 
 Drawn cells
 -----------
@@ -356,7 +357,10 @@ ss_cold and 452 to 314 mV at ff_hot (trim), and the calibrated swing is 332, 314
 tt, 308, 309 and 184 mV at ss_cold and 383, 316 and 294 mV at ff_hot (swing). At ff_hot with 0.5x
 load the calibration ends at code 15. At ss_cold with 2x load the near end never reaches the trip
 before the falling edge, so the swing is set by how far the driver gets within the half cycle,
-and the calibration goes to code 0.
+and the calibration goes to code 0. With the drawn comparator in the rows as well the calibrated
+swing is 319, 320 and 299 mV at tt, 305, 292 and 178 mV at ss_cold and 368, 306 and 309 mV at
+ff_hot (swing, sign-off run on cd411a7), and the row stays open at ss_cold with 2x load and at
+ff_hot with 0.5x load.
 
 Calibration against the sweep at tt
 -----------------------------------
@@ -365,12 +369,14 @@ With the drawn detector the calibration at tt ends at code 7 while the sweep's b
 copy reached 314 and 317 mV (the same run with the calibrating lane's far end written out). The
 comparator read both correctly. The calibration drives one polarity for eight cycles in a row,
 while the sweep alternates ones and zeros.
-A race trickle four times stronger left it as it was (calibrated code 8, best 15, extracted
-trim with the trickle devices shortened to 1 um), and the cause is not traced. With steps of
-about 4 mV such a difference is several codes. With the first stage levelled while the race is
-off (next section) the calibration ends on the sweep's best code at tt and ff_hot; at ss_cold it
-ends at code 8 against 10, because the zeros search read 313 mV at code 8 as below the reference
-(trim), and row cal_code_error stays open there.
+A race trickle four times stronger left it as it was (calibrated code 8, best 15, extracted trim
+with the trickle devices shortened to 1 um), and the cause is not traced. With steps of about 4 mV
+such a difference is several codes. With the first stage levelled while the race is off (next
+section) the calibration ends on the sweep's best code at tt and ff_hot; at ss_cold it ends at
+code 8 against 10, because the zeros search read 313 mV at code 8 as below the reference (trim).
+With the drawn comparator in the rows the sweep's best code at ss_cold moved to 9 (below,
+"Comparator wiring on lane 0"), and the calibration ends one code from the sweep's best at tt and
+ss_cold and on it at ff_hot (trim, sign-off run on cd411a7).
 
 Race that remembered its last decision
 --------------------------------------
@@ -411,3 +417,22 @@ macro set by the sample pulse and cleared by the rising clock. Drawn and extract
 303.1 and 303.5 mV at tt, 299.2 and 306.5 mV at ss_cold and 306.2 and 302.3 mV at ff_hot (ones
 and zeros), and its tail starts 128, 290 and 67 ps after the switches open (calcomp at each
 corner, signoff/marnow.toml). It enters every row as its extracted netlist.
+
+Comparator wiring on lane 0
+---------------------------
+The drawn comparator carries about 29 fF of wiring on each of its inputs and hold nodes (the
+cross couplings between the rails counted twice), which lane 0's far end sees while the
+comparator tracks. The dummies on lanes 1 to 3 stood in for the schematic alone. At ss_cold the
+sweep's far-end swing at code 0 fell from 314 to 301 mV and its best code moved from 10 to 9
+(trim, ss_cold, scratch configurations with the comparator as schematic and as extracted, both
+with its decision window). The dummies on lanes 1 to 3 are now 6 x 6 um MIM in place of
+4.65 x 4.65 um, so that every lane's far end carries the same load.
+
+Comparator power in its own window
+----------------------------------
+The comparator group of the power bench rose from 33 to 60 uW at tt. With the comparator as its
+schematic and its decision window in place the group took 42.5 uW (power, tt, scratch
+configuration), so the window and its latch cost about 10 uW, mostly while the tail and the
+tracking switches overlap after the rising clock, and the drawn cell's wiring about 17 uW. The
+comparator still runs on every cycle once calibration is done, since the receive macro has no
+signal that says so.

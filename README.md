@@ -22,43 +22,42 @@ lanes. A start-up calibration trims the detector's threshold so that the far-end
 ## Results
 
 Every figure below is from transistor-level simulation with the drawn driver, detector, control
-generator and receivers as their extracted netlists (capacitance only) and every other block as
-its schematic, from the sign-off run of 2026-12-24 recorded in
-[doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone of the commit that put the
-drawn cells into the rows). signoff's table marks these rows "on the schematic" because the
-benches also hold cells that are not drawn. What is not met stands in `signoff/pending` with its
-best figure.
+generator, receivers and calibration comparator as their extracted netlists (capacitance only) and
+every other block as its schematic, from the sign-off run of 2026-12-24 on commit cd411a7, recorded
+in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone). signoff's table marks
+these rows "on the schematic" because the benches also hold cells that are not drawn. What is not
+met stands in `signoff/pending` with its best figure.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
 | PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 332 / 314 / 297 | 308 / 309 / 184 | 383 / 316 / 294 | missed at ss_cold 2x, ff_hot 0.5x |
-| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 282 to 378 | | | missed |
-| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 307, 317 | | | met (tt) |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 319 / 320 / 299 | 305 / 292 / 178 | 368 / 306 / 309 | missed at ss_cold 2x, ff_hot 0.5x |
+| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 288 to 371 | | | missed |
+| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 312, 311 | | | met (tt) |
 | Calibration cycles from reset | at most 40 | 16 | 16 | 16 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 0 | 2 | 0 | missed at ss_cold |
-| Victim swing change, even against odd neighbours | at most 20 % | 5.4 % | 3.2 % | 3.7 % | met |
+| Calibrated code against the sweep's best | at most 1 LSB | 1 | 1 | 0 | met |
+| Victim swing change, even against odd neighbours | at most 20 % | 10.7 % | 2.3 % | 6.6 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
-| Power with the mid-supply source | at most 400 uW | 687 | | | missed |
-| Comparator trip, ones and zeros searches (schematic) | 290 to 310 mV | 302.3, 302.2 | 300.8, 300.8 | 302.3, 302.2 | met |
-| Comparator offset sigma, 30 mismatch samples (schematic) | at most 10 mV | 9.2 | | | met |
-| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.11 | 2.9 | 0.007 | met |
+| Power with the mid-supply source | at most 400 uW | 730 | | | missed |
+| Comparator trip, ones and zeros searches | 290 to 310 mV | 303.1, 303.5 | 299.2, 306.5 | 306.2, 302.3 | met |
+| Comparator trip move for 35 mV of common mode | at most 5 mV | 0.36 | 0.99 | 0.28 | met |
+| Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.1 | | | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.11 | 3.0 | 0.008 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
 | Detector race offset sigma, ones and zeros | at most 5 mV | 17.0, 22.5 | | | missed |
 | Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.45 | 1.22 | 0.51 | missed |
-| PRBS words at 200 MHz (stretch) | 64 | 64 | 59 | 64 | stretch, missed at ss_cold |
-| Energy per bit against a full-swing inverter (stretch) | under 30 % | 212 % | | | stretch, missed |
+| PRBS words at 200 MHz (stretch) | 64 | 64 | 52 | 64 | stretch, missed at ss_cold |
+| Energy per bit against a full-swing inverter (stretch) | under 30 % | 220 % | | | stretch, missed |
 
-The power row splits as detector 180, drivers 126, receivers 89, sample pulse 62, transmit
-equalize pulse 55, clock buffers 74, mid-supply 36, comparator 33 and control 32 uW. Each drawn
-cell also passes DRC, LVS and a row of its own on its extracted netlist
-(signoff/marnow_core.toml, same run). The drawn comparator decides in a window of its own that
-lasts until the rising clock, because extracted it needs up to 2.2 ns at ss_cold, longer than the
-receivers' sample pulse. The drawn detector's race is slower than its schematic, and a
-short that levels its first stage while it is off keeps the sixteen codes spread over 53 to
-138 mV of far-end swing, but it raised the race offset, and the swing and code rows are open
-(doc/failures.rst).
+The power row splits as detector 187, drivers 131, receivers 89, sample pulse 61, comparator 60,
+transmit equalize pulse 55, clock buffers 78, mid-supply 38 and control 32 uW. Each drawn cell
+also passes DRC, LVS and a row of its own on its extracted netlist (signoff/marnow_core.toml, same
+run). The drawn comparator decides in a window of its own that lasts until the rising clock,
+because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse. The
+drawn detector's race is slower than its schematic, and a short that levels its first stage while
+it is off keeps the sixteen codes spread over 44 to 138 mV of far-end swing, but it raised the
+race offset, and the swing rows are open (doc/failures.rst).
 
 ## Using it
 
