@@ -108,6 +108,13 @@ print step of 20 ps also capped the time step, so a whole-link cycle took over 5
 ``xtrtol=7`` keeps the usual tolerance, and a 50 ps print step changed the swing by 0.5 mV
 (scratch) at half the time.
 
+With every drawn cell extracted in the rows the clean CI run took 232 CPU-minutes (sign-off run
+on cd411a7). A time step of up to 250 ps in the link bench made one run faster and the next
+slower (link, tt and 200 MHz, scratch). The KLU solver gave the same figures to the last digit
+in 21 % less CPU (swing at tt, 1x load and both skews, 372 against 472 CPU-seconds), so the
+configurations now use it. The run is still over the 100 CPU-minutes of finding R13
+(signoff/pending, ci_cpu_time).
+
 Open: load dependence of the calibrated swing
 ---------------------------------------------
 The detector's threshold is set by charge, but about 0.4 ns passes at tt from the threshold
