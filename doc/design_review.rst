@@ -171,7 +171,8 @@ Findings on the first whole link
      - serious
      - Benches stop two cycles after the calibration (swing, xtalk), 20 data cycles for power,
        a ten-cycle energy record, one thread each. That gave 110 CPU-minutes on the schematics;
-       with every drawn cell extracted in the rows the run on cd411a7 took 232, open.
+       with every drawn cell extracted in the rows the run on cd411a7 took 232, and with the
+       KLU solver the run on 2500a29 took 134, open.
      - Wall and CPU time of each recorded sign-off run (``doc/runs/signoff.md``);
        ``ci_cpu_time`` in ``signoff/pending``.
    * - R14

@@ -112,8 +112,9 @@ With every drawn cell extracted in the rows the clean CI run took 232 CPU-minute
 on cd411a7). A time step of up to 250 ps in the link bench made one run faster and the next
 slower (link, tt and 200 MHz, scratch). The KLU solver gave the same figures to the last digit
 in 21 % less CPU (swing at tt, 1x load and both skews, 372 against 472 CPU-seconds), so the
-configurations now use it. The run is still over the 100 CPU-minutes of finding R13
-(signoff/pending, ci_cpu_time).
+configurations now use it. Over the whole run it moved no figure by more than 0.05 mV, and the
+200 MHz stretch row at ss_cold by one word. The clean CI run then took 134 CPU-minutes (sign-off
+run on 2500a29), still over the 100 CPU-minutes of finding R13 (signoff/pending, ci_cpu_time).
 
 Open: load dependence of the calibrated swing
 ---------------------------------------------
@@ -293,7 +294,7 @@ buffers. With the drawn driver, detector, control generator and receivers in the
 they carry and the doubled race bias raise it to 704 uW (detector 188, drivers 135, receivers 89
 uW; power, tt, in the clean run of the fault check on 2026-12-24). With the drawn comparator and
 its window it is 730 uW (comparator 60 uW, below, "Comparator power in its own window"; power, tt,
-sign-off run on cd411a7). The row is open.
+sign-off run on 2500a29). The row is open.
 
 Drawn cells
 -----------
@@ -366,7 +367,7 @@ load the calibration ends at code 15. At ss_cold with 2x load the near end never
 before the falling edge, so the swing is set by how far the driver gets within the half cycle,
 and the calibration goes to code 0. With the drawn comparator in the rows as well the calibrated
 swing is 319, 320 and 299 mV at tt, 305, 292 and 178 mV at ss_cold and 368, 306 and 309 mV at
-ff_hot (swing, sign-off run on cd411a7), and the row stays open at ss_cold with 2x load and at
+ff_hot (swing, sign-off run on 2500a29), and the row stays open at ss_cold with 2x load and at
 ff_hot with 0.5x load.
 
 Calibration against the sweep at tt
@@ -383,7 +384,7 @@ section) the calibration ends on the sweep's best code at tt and ff_hot; at ss_c
 code 8 against 10, because the zeros search read 313 mV at code 8 as below the reference (trim).
 With the drawn comparator in the rows the sweep's best code at ss_cold moved to 9 (below,
 "Comparator wiring on lane 0"), and the calibration ends one code from the sweep's best at tt and
-ss_cold and on it at ff_hot (trim, sign-off run on cd411a7).
+ss_cold and on it at ff_hot (trim, sign-off run on 2500a29).
 
 Race that remembered its last decision
 --------------------------------------
@@ -437,7 +438,8 @@ with its decision window). The dummies on lanes 1 to 3 are now 6 x 6 um MIM in p
 
 Comparator power in its own window
 ----------------------------------
-The comparator group of the power bench rose from 33 to 60 uW at tt. With the comparator as its
+The comparator group of the power bench rose from 33 to 60 uW at tt (power, sign-off runs on
+e275819 and 2500a29). With the comparator as its
 schematic and its decision window in place the group took 42.5 uW (power, tt, scratch
 configuration), so the window and its latch cost about 10 uW, mostly while the tail and the
 tracking switches overlap after the rising clock, and the drawn cell's wiring about 17 uW. The

@@ -23,7 +23,7 @@ lanes. A start-up calibration trims the detector's threshold so that the far-end
 
 Every figure below is from transistor-level simulation with the drawn driver, detector, control
 generator, receivers and calibration comparator as their extracted netlists (capacitance only) and
-every other block as its schematic, from the sign-off run of 2026-12-24 on commit cd411a7, recorded
+every other block as its schematic, from the sign-off run of 2026-12-24 on commit 2500a29, recorded
 in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone). signoff's table marks
 these rows "on the schematic" because the benches also hold cells that are not drawn. What is not
 met stands in `signoff/pending` with its best figure.
@@ -40,14 +40,14 @@ met stands in `signoff/pending` with its best figure.
 | Victim swing change, even against odd neighbours | at most 20 % | 10.7 % | 2.3 % | 6.6 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
 | Power with the mid-supply source | at most 400 uW | 730 | | | missed |
-| Comparator trip, ones and zeros searches | 290 to 310 mV | 303.1, 303.5 | 299.2, 306.5 | 306.2, 302.3 | met |
-| Comparator trip move for 35 mV of common mode | at most 5 mV | 0.36 | 0.99 | 0.28 | met |
+| Comparator trip, ones and zeros searches | 290 to 310 mV | 303.1, 303.6 | 299.2, 306.5 | 306.3, 302.3 | met |
+| Comparator trip move for 35 mV of common mode | at most 5 mV | 0.36 | 0.99 | 0.29 | met |
 | Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.1 | | | met |
 | Residual of the last bit at the next edge, worst load | at most 5 mV | 0.11 | 3.0 | 0.008 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
 | Detector race offset sigma, ones and zeros | at most 5 mV | 17.0, 22.5 | | | missed |
 | Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.45 | 1.22 | 0.51 | missed |
-| PRBS words at 200 MHz (stretch) | 64 | 64 | 52 | 64 | stretch, missed at ss_cold |
+| PRBS words at 200 MHz (stretch) | 64 | 64 | 53 | 64 | stretch, missed at ss_cold |
 | Energy per bit against a full-swing inverter (stretch) | under 30 % | 220 % | | | stretch, missed |
 
 The power row splits as detector 187, drivers 131, receivers 89, sample pulse 61, comparator 60,
