@@ -324,6 +324,12 @@ row on the extracted netlist (signoff run of signoff/marnow_core.toml):
 - Tall via3 pads on closely spaced detector buses broke met3 spacing and the MIM-to-met3 rule;
   the pads are short. A met3 via under the comparator's capacitor row broke the same rule; that
   vdd connection drops to met1 inside the PMOS row.
+- The planted hold-capacitor fault first drew refp's capacitor narrower in the layout. A
+  narrower unit left a gap in the row of bottom plates that join the capacitors to vss, and a
+  shorter one (3.3 or 3.7 um) no longer reached the met4 drop to its top plate, so LVS refused
+  both before any row could run. 4.0 um long kept the wiring but moved the trip only to 290.8 mV
+  at tt, inside its limits (calcomp, tt, a copy of the project). The fault now draws it 4.6 um
+  long, in the schematic and the layout alike, and the trip reads 312.3 mV.
 - The comparator's back block reached vdd only through its n-well, which LVS refuses; a met1
   strap now joins both rails.
 - The redrawn receiver's tail coupled 0.19 fF more to xt than to xc, and oc 0.9 fF to its

@@ -54,10 +54,12 @@ The power row splits as detector 187, drivers 131, receivers 89, sample pulse 61
 transmit equalize pulse 55, clock buffers 78, mid-supply 38 and control 32 uW. Each drawn cell
 also passes DRC, LVS and a row of its own on its extracted netlist (signoff/marnow_core.toml, same
 run). The drawn comparator decides in a window of its own that lasts until the rising clock,
-because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse. The
-drawn detector's race is slower than its schematic, and a short that levels its first stage while
-it is off keeps the sixteen codes spread over 44 to 138 mV of far-end swing, but it raised the
-race offset, and the swing rows are open (doc/failures.rst).
+because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse
+(calcomp at ss_cold with the comparator's layout key and the sample pulse alone, a scratch
+configuration of 2026-12-24, in doc/failures.rst). The drawn detector's race is slower than its
+schematic, and a short that levels its first stage while it is off keeps the sixteen codes spread
+over 44 to 138 mV of far-end swing (trim, same sign-off run), but it raised the race offset, and
+the swing rows are open (doc/failures.rst).
 
 ## Using it
 
@@ -103,7 +105,8 @@ one supply.
 
 **Cycle.** While the clock is low, low-threshold NMOS equalizers at both ends (in a deep n-well
 with the p-well at mid-supply) short each pair and tie it to mid-supply. The equalize pulse starts
-1.1 to 1.6 ns after the falling edge over the corners, from one delay at each macro (a poly
+1.1 to 1.6 ns after the falling edge over the corners at the transmit end (equalize bench at each
+corner, doc/architecture.rst), from one delay at each macro (a poly
 resistor into a Schmitt trigger), late enough for both StrongARMs to have decided with 0.5 ns of
 skew between the macros, and stops at the rising edge. CON rises with the clock, since the
 detector's outputs are high while its races are off, and every lane's driver pushes its pair

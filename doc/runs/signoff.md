@@ -13,7 +13,8 @@ trim bench's three 20. This is the first run with ngspice's KLU solver. The run 
 cd411a7, the same design with the default solver, took 2077 s wall and 232 CPU-minutes, but the
 machine was slower then: its detector bench, which neither change touches, took 3.9 minutes
 against 2.8 here. Both are over the 100 CPU-minutes of finding R13 (signoff/pending,
-ci_cpu_time). Against the run on cd411a7 the solver moved no figure by more than 0.05 mV or
+ci_cpu_time). On a machine with two cores this run's 134 CPU-minutes would take a little over an
+hour, inside CI's two hours. Against the run on cd411a7 the solver moved no figure by more than 0.05 mV or
 0.05 percentage points, and the 200 MHz stretch row at ss_cold by one word (52 to 53).
 
 Every row of signoff/marnow.toml simulates the drawn driver, detector, control generator,
