@@ -36,9 +36,12 @@ link: cosim
 test:
 	python3 -m pytest -q tests
 
-# everything CI runs: build, tests, sign-off of every configuration, open items
+# everything CI runs: build, tests, sign-off of every configuration, the trim figures at the
+# slow, hot crossing (calibrated and best code, swing at codes 0 and 15), open items
 check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "trim bench at ss_hot (signoff/marnow_ss_hot.toml):"
+	@cat build/signoff/marnow_ss_hot/spec/trim/ss_hot/post.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -35,8 +35,8 @@ XR a b vss sky130_fd_pr__res_high_po w=0.35 l=23
 * threshold; the swing falls as the code rises.
 .subckt det_input rail x tap eq eqb leg0 leg1 leg2 leg3 vdd vss
 Xcc rail x det_unit16
-XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ must settle the input within the equalize window at ss_cold, where a 0.42 um gate left 25 mV
-XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the high tap is too close to eq for the NMOS alone, and a standard PMOS hardly conducts there at ss_cold
+XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drawn as two 3 um devices; must settle the input before the rising edge at slow transistors, 1.62 V and 105 C, where the equalize starts late and a 3 um tie left 4 mV that followed the last bit
+XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the high tap is too close to eq for the NMOS alone, and a standard PMOS hardly conducts there at ss_cold
 Xl0 x p0 det_unit
 Xl1 x p1 det_unit2
 Xl2 x p2 det_unit4

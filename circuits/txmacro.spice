@@ -104,8 +104,8 @@ X2 a b txd_unit8
 
 .subckt txd_input rail x tap eq eqb leg0 leg1 leg2 leg3 vdd vss
 Xcc rail x txd_unit16
-XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtie x eq tap vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtiep x eqb tap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xl0 x p0 txd_unit
 Xl1 x p1 txd_unit2
 Xl2 x p2 txd_unit4

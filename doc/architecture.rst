@@ -1,9 +1,9 @@
 Architecture revision
 =====================
 
-This revision replaces three parts of the first link's plan: the swing detector, the front end
-of the calibration comparator, and the equalize and sample pulses. Everything else (partition,
-bus, drivers, receivers, calibration sequence, benches) stays as planned. Figures marked
+This revision replaces four parts of the first link's plan: the swing detector, the drivers'
+line path, the front end of the calibration comparator, and the equalize and sample pulses.
+Everything else (partition, bus, receivers, calibration sequence, benches) stays as planned. Figures marked
 "scratch" come from single-corner ngspice decks outside the project; the others name the bench.
 
 Swing detector
@@ -15,8 +15,10 @@ crossed, lets the control generator cut the drive of all lanes (CON = CLK.OUT.OU
 **Threshold from a tap difference.** Each of the four race inputs (x1 and x2 on t0, y1 and y2 on
 c0) is coupled to its rail by 16 MIM unit cells (2 x 2 um, about 148 fF) and tied to a tap of a
 resistor divider while eq is high, that is while the line sits at mid-supply. The divider gives
-vh and vl, 2.5/23 of the supply apart (196 mV at 1.8 V). The ties are transmission gates (3 um,
-the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive.
+vh and vl, 2.5/23 of the supply apart (196 mV at 1.8 V). The ties are transmission gates (6 um,
+the PMOS of low threshold), because at ss_cold the high tap leaves a lone NMOS no overdrive,
+and wide enough to settle the inputs to their taps within the late equalize at ss devices,
+1.62 V and 105 C, so that a race does not remember the last bit.
 The ones race weighs x1 (tied to vl) against y1 (tied to vh), and the zeros race y2 (vl) against x2 (vh). When the drive starts, each
 input moves by a = Cc / Ctotal of its rail's swing, so a race trips when the differential reaches
 (vh - vl) / a. No plate is kicked, so no charge reaches the line and no twin is needed. The ties close
@@ -52,6 +54,20 @@ ss_cold and 170 to 107 mV at ff_hot.
 **Budget.** The divider and the bias branch draw about 8 uA together; the races draw only
 while they run. Lanes 1 to 3 carry a copy of the four inputs with their legs and of the slope
 inputs, tied to their own rails, so that every lane's rails see the same load.
+
+Driver
+------
+
+Each rail is driven from a rail inverter through a poly resistor (res_high_po, 0.35 x 2 um) and
+a transmission gate. The rail inverters are wide (PMOS 11.6 um, NMOS 1.68 um, each drawn as four
+devices), so the resistor sets about 40 % of the path's resistance at tt and the gate most of
+the rest. Poly moves less over the corners than the triode devices, so the drive at ff_hot is
+about 2.0 times that at ss devices, 1.62 V and 105 C, where the triode devices alone gave 2.3
+times (DC, line 150 mV off mid-supply). The weak end is the slow, hot, low-supply one, where the
+drive must reach code 0's trip well before the falling edge so that each code still moves the
+far-end swing by about a step. A plainly stronger driver does not serve, because a steeper near
+end trips the detector on its fast first rise at the fast corners, where the codes then stop
+moving the swing.
 
 Control generator
 -----------------

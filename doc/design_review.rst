@@ -339,3 +339,21 @@ Findings on the comparator's decision window
      - minor
      - The plan gives the equalize bench's times at tt and the sample pulse's length at ss_cold.
      - Equalize bench.
+
+Findings on the running design
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss, 1.62 V and 105 C the near end reached code 0's trip only at the falling edge.
+     - serious
+     - Series poly resistors in the driver; ties twice as wide.
+     - Row ``cal_code_error_ss_hot`` (``signoff/marnow_ss_hot.toml``).

@@ -451,3 +451,60 @@ configuration), so the window and its latch cost about 10 uW, mostly while the t
 tracking switches overlap after the rising clock, and the drawn cell's wiring about 17 uW. The
 comparator still runs on every cycle once calibration is done, since the receive macro has no
 signal that says so.
+
+Calibration at slow transistors, 1.62 V and 105 C
+-------------------------------------------------
+At ss devices, 1.62 V and 105 C with high resistance and capacitance (ss_hot) the trim had
+almost no authority: the near end reached code 0's trip only at the falling edge, CON fell with
+the clock at codes 0 and 1, and the sixteen codes moved the far-end swing by 1 to 3 mV a code
+near the calibrated code (trim at ss_hot, scratch configuration with the drawn cells: 278 mV at
+code 0, 219 mV at code 15, step 1.9 mV). The pull-down path was the weak one, two minimum NMOS
+at 105 C: the rails drew 66 and 43 uA against 137 and 110 uA at ff_hot (DC, line 150 mV off
+mid-supply). The trim bench at ss_hot is now a row of its own, in signoff/marnow_ss_hot.toml.
+
+Measures that did not work, each a sweep-only copy of the trim bench's link at ss_hot, tt and
+ff_hot with an edited extracted netlist (scratch):
+
+- The line-path devices 1.2 and 1.5 times as wide lifted code 0 at ss_hot to 318 and 307 mV
+  (worse polarity), but the fast end lost its top codes: at tt with half the load, 1.5 times gave
+  389 to 418 mV at every code from 8 to 15, since a steeper near end reaches the trip on its fast
+  first rise, where the trip time hardly moves with the code; 1.2 times left 355 mV at code 15.
+- The control generator and the equalize pulse on a clock buffer of their own started the drive
+  0.24 ns earlier at ss_hot. With the old driver code 0 rose to 298 and 312 mV there, but the
+  codes still moved the swing by under 5 mV a code; with the driver below it gained nothing.
+
+Once the codes moved the swing, the calibration still missed the sweep's best code, because the
+swing depended on the bit before. Its causes, found on the same sweep copy with a repeating
+pattern:
+
+- At ss_hot the equalize starts late and the 3 um ties left each race input about 4 mV from its
+  tap at the rising edge, with the sign of the last bit, so a one after a one swung 15 mV more
+  than a one after a zero. The sweep alternates the bits while each search of the calibration
+  drives one polarity, so a 10 mV step put the calibration two codes off.
+- At tt the comparator's hold capacitors return to the line at the rising edge holding the mean
+  of the last sample and the opposite reference, which after a zero is 300 mV apart and kicks
+  lane 0's far end. A one after a zero swung 313 mV and a one after a one 298 mV; with the
+  comparator taken off lane 0 they gave 306 and 301 mV. This is not mended (below).
+
+Attempts, each the trim bench at ss_hot on the drawn cells (scratch configuration with the row's
+corner):
+
+1. Each rail's drive through a 2 um poly resistor, rail inverters four times as wide and
+   transmission gates 1.5 times: the drive at ss_hot rose 25 % against 10 % at ff_hot, code 0
+   gave 320 mV and the step 9.2 mV, but the calibration ended at code 4 against the sweep's
+   best 2.
+2. As 1 with gate PMOS of 2.2 um and NMOS of 0.5 um, which brought the far-end common mode back
+   near mid-supply: code 5 against 3 at ss_hot, and code 11 against 13 at tt, which broke the
+   locked row there. Not kept.
+3. As 1 with the ties twice as wide (6 um, two devices each), in the detector and in the copies
+   on lanes 1 to 3: code 4 against the sweep's best 3 (1 LSB), step 10.3 mV, 326 mV at code 0
+   and 231 mV at code 15; code 12 against 13 at tt, 8 against 8 at ss_cold and 15 against 15
+   at ff_hot. This is the design now.
+
+The resistors make the driver's strength move less over the corners (DC at ss_hot 1.25 times
+the old driver, at tt 1.12 times, at ff_hot 1.10 times), but the fast end still gains a little:
+the calibrated swing at ff_hot with nominal load rose from 306 to 333 mV and at tt with half the
+load from 319 to 338 mV (swing, scratch configuration), closer to the limit of 360 mV. The far-end
+common mode sits about 15 to 35 mV below mid-supply at ff_hot and tt (swing, cm_mv), where it
+sat within 15 mV before (sweep copy), because the gates' PMOS gained less than the NMOS. The history term at tt is still there and
+leaves one code of the calibration error at tt.

@@ -407,8 +407,11 @@ proc draw_control {} {
 }
 
 # lane driver: select and clock inverters, data and pattern mux, low-transparent latch, rail
-# inverters and the transmission gates onto the line; N and P devices that share a gate share a column
+# inverters and the transmission gates onto the line; N and P devices that share a gate share a column.
+# Each rail inverter is four columns, mirrored in pairs so that the outputs face each other, and
+# the two series resistors lie below the vss rail.
 proc draw_driver {} {
+    global net_track geometry
     begin_cell driver
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
@@ -435,34 +438,68 @@ proc draw_driver {} {
     transistor XMl2n n $n 0.42 0.5 8.8 {vss lxb lf}
     transistor XMl2p p $p 0.42 0.5 8.8 {vdd lxb lf}
 
-    # rail inverters
-    transistor XMtn n $n 0.42 0.25 10.1 {tp lxb vss}
-    transistor XMtp p $p 2.9 0.25 10.1 {tp lxb vdd}
-    transistor XMcn n $n 0.42 0.25 11.25 {vss lx cp}
-    transistor XMcp p $p 2.9 0.25 11.25 {vdd lx cp}
+    # rail inverters, four quarter devices each
+    foreach k {1 2 3 4} x {10.1 11.25 12.4 13.55} {
+        if {$k % 2} {
+            transistor XMtn$k n $n 0.42 0.25 $x {tp lxb vss}
+            transistor XMtp$k p $p 2.9 0.25 $x {tp lxb vdd}
+        } else {
+            transistor XMtn$k n $n 0.42 0.25 $x {vss lxb tp}
+            transistor XMtp$k p $p 2.9 0.25 $x {vdd lxb tp}
+        }
+    }
+    foreach k {1 2 3 4} x {16.85 18.0 19.15 20.3} {
+        if {$k % 2} {
+            transistor XMcn$k n $n 0.42 0.25 $x {cp lx vss}
+            transistor XMcp$k p $p 2.9 0.25 $x {cp lx vdd}
+        } else {
+            transistor XMcn$k n $n 0.42 0.25 $x {vss lx cp}
+            transistor XMcp$k p $p 2.9 0.25 $x {vdd lx cp}
+        }
+    }
 
     # transmission gates onto the line
-    transistor XMtgtn n $n 0.42 0.15 12.35 {tp con t}
-    transistor XMtgtp p $p 1.1 0.15 12.35 {tp conb t}
-    transistor XMtgcn n $n 0.42 0.15 13.45 {cp con c}
-    transistor XMtgcp p $p 1.1 0.15 13.45 {cp conb c}
+    transistor XMtgtn n $n 0.63 0.15 14.65 {tq con t}
+    transistor XMtgtp p $p 1.65 0.15 14.65 {tq conb t}
+    transistor XMtgcn n $n 0.63 0.15 15.75 {cq con c}
+    transistor XMtgcp p $p 1.65 0.15 15.75 {cq conb c}
 
-    foreach {net index} {clkb 0 selb 0 pat 0 lx 0 lxb 0 tp 0 c 0 d 1 lf 1 cp 1 m 2 t 2} {
+    foreach channel {n p} {
+        foreach {net index} {clkb 0 selb 0 lx 0 lxb 0 tp 0 c 0 lf 1 tq 1 cp 1 m 2 t 2 cq 3} {
+            track $net $channel $index
+        }
+    }
+    foreach {net index} {pat 0 d 1} {
         track $net n $index
     }
-    foreach {net index} {clkb 0 selb 0 d 0 lx 0 lxb 0 tp 0 c 0 pat 1 lf 1 cp 1 m 2 t 2} {
+    foreach {net index} {d 0 pat 1} {
         track $net p $index
     }
     # The gates' columns carry con below and conb above on one x, so con's track must lie lower.
-    foreach {net index} {clk 0 con 0 sel 1 lx 1 conb 1 clkb 2 lxb 2 selb 3} {
+    # lx runs over the transmission gates to the c rail's inverters, so conb takes the top track.
+    foreach {net index} {clk 0 con 0 sel 1 lx 1 clkb 2 lxb 2 selb 3 conb 3} {
         track $net g $index
     }
     foreach {net x} {clkb 0.3 selb 2.7 d 3.6 pat 4.3 m 5.0 lx 5.95 lxb 7.0 lf 8.0
-                     tp 10.8 cp 12.0 t 12.9 c 14.1} {
+                     tp 11.9 cq 14.5 t 15.2 tq 15.9 c 16.6 cp 18.5} {
         riser_at $net $x
     }
 
     build_cell driver
+
+    # series resistors below the vss rail, each end up on met3 into its net's riser
+    set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 2 guard 0]
+    foreach centre {13.9 16.5} y {-1.3 -2.7} ends {{tp tq} {cq cp}} {
+        box values 0 0 0 0
+        getcell $resistor 90 child 0 0 parent [format %.3fum $centre] [format %.3fum $y]
+        foreach net $ends x [list [expr {$centre - 2.0}] [expr {$centre + 2.0}]] {
+            set ty [track_y n $net_track($net,n)]
+            via1 $x $y
+            via2 $x $y
+            rect metal3 [expr {$x - 0.165}] $y [expr {$x + 0.165}] $ty
+        }
+    }
+
     port_on_track clk g left
     port_on_track sel g left
     port_on_track con g right
@@ -754,19 +791,21 @@ proc draw_detector_logic {race_width} {
     set p sky130_fd_pr__pfet_01v8
     set pl sky130_fd_pr__pfet_01v8_lvt
 
-    # Ties at the landing of each input's column, leg switches under the input's outer column
+    # Ties, each two devices side by side, at the landing of each input's column, leg switches under the input's outer column
     # that holds its 1-unit leg: input, landing, tap, side of the tap, the 1-unit leg's switch
     # and the direction of the others.
     foreach {input land tap side first step} [list x1 1.1 vl 1 6.6 -1 y1 13.5 vh -1 11.0 -1 \
             y2 [expr {$race_width + 1.1}] vl 1 68.5 -1 x2 [expr {$race_width + 13.5}] vh -1 51.0 -1] {
         set tie [expr {$land + 0.22 * $side}]
         set island ${tap}_$input
-        if {$side > 0} {
-            transistor XMtie_$input n $nl 3 0.15 $tie [list $input eq $island]
-            transistor XMtiep_$input p $pl 3 0.35 $tie [list $input eqb $island]
-        } else {
-            transistor XMtie_$input n $nl 3 0.15 $tie [list $island eq $input]
-            transistor XMtiep_$input p $pl 3 0.35 $tie [list $island eqb $input]
+        foreach half {a b} x [list $tie [expr {$tie + 1.2 * $side}]] {
+            if {$side > 0} {
+                transistor XMtie${half}_$input n $nl 3 0.15 $x [list $input eq $island]
+                transistor XMtiep${half}_$input p $pl 3 0.35 $x [list $input eqb $island]
+            } else {
+                transistor XMtie${half}_$input n $nl 3 0.15 $x [list $island eq $input]
+                transistor XMtiep${half}_$input p $pl 3 0.35 $x [list $island eqb $input]
+            }
         }
         riser_at $input $land
         riser_at $island [expr {$land + 1.6 * $side}]

@@ -110,7 +110,9 @@ corner, doc/architecture.rst), from one delay at each macro (a poly
 resistor into a Schmitt trigger), late enough for both StrongARMs to have decided with 0.5 ns of
 skew between the macros, and stops at the rising edge. CON rises with the clock, since the
 detector's outputs are high while its races are off, and every lane's driver pushes its pair
-apart through transmission gates. When lane 0's near-end differential crosses the detector's
+apart through a poly resistor and a transmission gate on each rail. The resistor sets part of
+the drive, so that its strength moves less over the corners than the triode devices' alone
+(doc/architecture.rst). When lane 0's near-end differential crosses the detector's
 threshold, CON falls and the lines float and settle. The receivers and the calibration
 comparator sample at the falling edge of the receive clock.
 
