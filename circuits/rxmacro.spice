@@ -46,7 +46,8 @@ xeq3 eq t3 c3 vmid vss equalizer
 cweq eq vss 15f
 cwvmid vmid vss 20f
 
-* lanes 1 to 3 carry the comparator's input load
+* Lanes 1 to 3 carry an estimate of the comparator's input load, not the drawn comparator's
+* extracted wiring.
 xcl1 t1 c1 vss rxdummy
 xcl2 t2 c2 vss rxdummy
 xcl3 t3 c3 vss rxdummy

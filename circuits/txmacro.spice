@@ -50,7 +50,9 @@ xeq3 eq t3 c3 vmid vss equalizer
 cweq eq vss 15f
 cwvmid vmid vss 20f
 
-* lanes 1 to 3 carry the detector's input load, so that every lane swings like lane 0
+* Lanes 1 to 3 carry a copy of the detector's schematic input network. It lacks the drawn
+* detector's wiring on t0 and c0, so these lanes see less load than lane 0 and swing more after
+* calibration.
 xdl1 t1 c1 eq leg0 leg1 leg2 leg3 vmid vdt vss txdummy
 xdl2 t2 c2 eq leg0 leg1 leg2 leg3 vmid vdt vss txdummy
 xdl3 t3 c3 eq leg0 leg1 leg2 leg3 vmid vdt vss txdummy

@@ -52,8 +52,10 @@ far-end swing spread between 0.5x and 2x load at code 8 from 140 to 97 mV at tt,
 ss_cold and 170 to 107 mV at ff_hot.
 
 **Budget.** The divider and the bias branch draw about 8 uA together; the races draw only
-while they run. Lanes 1 to 3 carry a copy of the four inputs with their legs and of the slope
-inputs, tied to their own rails, so that every lane's rails see the same load.
+while they run. Lanes 1 to 3 carry a copy of the detector's schematic input network (the four
+inputs with their legs and ties, and the slope inputs), tied to their own rails. The copy has
+none of the drawn detector's wiring on t0 and c0, so lanes 1 to 3 see less load than lane 0 and
+swing more than lane 0 after calibration.
 
 Driver
 ------
@@ -84,7 +86,8 @@ The comparator gets a sampling front end: four equal MIM hold capacitors track l
 and the reference pair through four equal switches while the receive clock is high, the switches
 open at the falling edge, and the StrongARM fires on the capacitors shortly after. Signal and
 reference then reach the decision through the same impedance, and receiver 0's decision cannot
-disturb the reading. Lanes 1 to 3 carry the same switch and capacitor as far-end load.
+disturb the reading. Lanes 1 to 3 carry a switch and a capacitor as far-end load, sized as an estimate of the drawn
+comparator's load.
 
 **Decision window.** The comparator does not share the receivers' sample pulse. A NOR latch at the
 receive macro, set by the sample pulse and cleared by the rising clock, keeps its tail on for the

@@ -357,3 +357,8 @@ Findings on the running design
      - serious
      - Series poly resistors in the driver; ties twice as wide.
      - Row ``cal_code_error_ss_hot`` (``signoff/marnow_ss_hot.toml``).
+   * - D2
+     - The interface let data move right after the rising edge and named no wait before reset.
+     - minor
+     - Interface table corrected.
+     - Start-up bench with the supply ramped from zero (``doc/runs/startup_ramp.md``).

@@ -508,3 +508,24 @@ load from 319 to 338 mV (swing, scratch configuration), closer to the limit of 3
 common mode sits about 15 to 35 mV below mid-supply at ff_hot and tt (swing, cm_mv), where it
 sat within 15 mV before (sweep copy), because the gates' PMOS gained less than the NMOS. The history term at tt is still there and
 leaves one code of the calibration error at tt.
+
+Interface statements that did not hold
+--------------------------------------
+Three statements of the README and the comments did not hold for the drawn link. No row of the
+specification was missed, so only the documents changed.
+
+- The interface table let d0 to d3 move at any time while the clock is high. The drivers' data
+  latches close only once the rising edge has passed the transmit macro's two clock buffers and
+  the driver's own clock inverter, so data that move right after the edge reach the word being
+  driven, and such words were received wrong. The benches move their data a quarter cycle after
+  the rising edge, so none of them saw it. The table now asks for data held until the latches
+  have closed.
+- The architecture notes and the dummies' comments said that lanes 1 to 3 see lane 0's load.
+  Their copies hold the detector's schematic input network without the drawn detector's wiring
+  on t0 and c0, so they see less load and swing more than lane 0 after calibration. No row bounds
+  their swing, and every word is received.
+- Nothing said how long after power-up rst_n may be released. The detector's taps settle for
+  about a microsecond after the supply comes up, and a calibration started earlier trims against
+  a moving threshold and keeps the wrong code until the next reset. The start-up bench begins
+  from an operating point, so it never saw this. One run with the supply ramped from zero
+  (doc/runs/startup_ramp.md) gives the 2 us that the table now states.

@@ -5,8 +5,9 @@ from an SRAM macro to an accelerator core over 2 mm of minimum-width met2, as fo
 at 100 MHz with a 300 mV differential swing. The swing is set by feedback-controlled swing
 reduction instead of a second supply: while the clock is high, triode drivers push every pair
 apart until a swing detector on lane 0 trips and the control generator cuts the drive of all
-lanes. A start-up calibration trims the detector's threshold so that the far-end swing lands on
-300 mV whatever the load, corner and offsets.
+lanes. A start-up calibration trims the detector's threshold so that lane 0's far-end swing lands
+on 300 mV whatever the load, corner and offsets. Lanes 1 to 3 carry a lighter copy of the
+detector's load than lane 0 and swing more.
 
 ```
         transmit macro (SRAM end)                    2 mm met2 bus              receive macro (accelerator end)
@@ -86,8 +87,8 @@ half and twice the nominal line capacitance; their results are recorded in doc/r
 | Port | Macro | Direction | Function |
 |---|---|---|---|
 | clk | transmit | in | system clock at the SRAM end; drive while high, equalize while low |
-| rst_n | transmit | in | active-low reset, starts the calibration when released |
-| d0 to d3 | transmit | in | data; may move any time while the clock is high |
+| rst_n | transmit | in | active-low reset, starts the calibration when released. Release it at least 2 us after the supply has reached its level (start-up bench with the supply ramped from zero, doc/runs/startup_ramp.md): the detector's taps settle slowly after power-up, and a calibration started sooner trims to a wrong code, which stays until the next reset. |
+| d0 to d3 | transmit | in | data; must be held after the rising edge until the drivers' latches have closed, and may move from a quarter cycle after the rising edge (as the benches drive them) until the falling edge. Data that move right after the rising edge reach the word being driven and fail. |
 | done | transmit | out | high once the calibration has finished |
 | code0 to code3 | transmit | out | calibrated detector code |
 | clk | receive | in | system clock at the accelerator end, within 0.5 ns of the transmit clock |
