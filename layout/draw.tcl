@@ -439,22 +439,15 @@ proc draw_driver {} {
     transistor XMl2p p $p 0.42 0.5 8.8 {vdd lxb lf}
 
     # rail inverters, four quarter devices each
-    foreach k {1 2 3 4} x {10.1 11.25 12.4 13.55} {
-        if {$k % 2} {
-            transistor XMtn$k n $n 0.42 0.25 $x {tp lxb vss}
-            transistor XMtp$k p $p 2.9 0.25 $x {tp lxb vdd}
-        } else {
-            transistor XMtn$k n $n 0.42 0.25 $x {vss lxb tp}
-            transistor XMtp$k p $p 2.9 0.25 $x {vdd lxb tp}
-        }
-    }
-    foreach k {1 2 3 4} x {16.85 18.0 19.15 20.3} {
-        if {$k % 2} {
-            transistor XMcn$k n $n 0.42 0.25 $x {cp lx vss}
-            transistor XMcp$k p $p 2.9 0.25 $x {cp lx vdd}
-        } else {
-            transistor XMcn$k n $n 0.42 0.25 $x {vss lx cp}
-            transistor XMcp$k p $p 2.9 0.25 $x {vdd lx cp}
+    foreach rail {t c} out {tp cp} in {lxb lx} xs {{10.1 11.25 12.4 13.55} {16.85 18.0 19.15 20.3}} {
+        foreach k {1 2 3 4} x $xs {
+            if {$k % 2} {
+                transistor XM${rail}n$k n $n 0.42 0.25 $x [list $out $in vss]
+                transistor XM${rail}p$k p $p 2.9 0.25 $x [list $out $in vdd]
+            } else {
+                transistor XM${rail}n$k n $n 0.42 0.25 $x [list vss $in $out]
+                transistor XM${rail}p$k p $p 2.9 0.25 $x [list vdd $in $out]
+            }
         }
     }
 
