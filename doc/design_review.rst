@@ -147,7 +147,7 @@ Findings on the first whole link
      - 0.4 ns from the detector's crossing to CON made the overshoot follow the load.
      - serious
      - New detector (two-stage races, slope inputs, CON straight from the races). The delay is
-       0.45 ns at tt and 0.74 ns at ss_cold, so the rows are open.
+       0.47 ns at tt and 1.21 ns at ss_cold, so the rows are open.
      - Rows ``loop_delay_tt`` and ``loop_delay`` (detector bench); open in ``signoff/pending``.
    * - R10
      - 715 uW at tt.
@@ -172,7 +172,7 @@ Findings on the first whole link
      - Benches stop two cycles after the calibration (swing, xtalk), 20 data cycles for power,
        a ten-cycle energy record, one thread each. That gave 110 CPU-minutes on the schematics;
        with every drawn cell extracted in the rows the run on cd411a7 took 232, and with the
-       KLU solver the run on 2500a29 took 134, open.
+       KLU solver the run on 2500a29 took 134 and the run on 20d81b8 128, open.
      - Wall and CPU time of each recorded sign-off run (``doc/runs/signoff.md``);
        ``ci_cpu_time`` in ``signoff/pending``.
    * - R14
@@ -195,7 +195,7 @@ Findings on the first whole link
      - A search that runs off the code range breaks the two-polarity average.
      - serious
      - Comparator offset sigma 9.6 mV; the range does not bracket 300 mV with a spare code at
-       every corner and load (tt at 0.5x load reaches only 371 mV), open.
+       every corner and load (ff_hot at 0.5x load ends at code 15 with 393 mV), open.
      - Row ``comparator_offset_sigma``; trim bench end codes; ``swing`` at ff_hot, 0.5x.
    * - R19
      - At ss_cold the equalize pulse started 3.6 ns after the falling edge and 100 mV of the last
@@ -224,9 +224,9 @@ Findings on the revision
    * - A1
      - Sixteen codes of about 13 mV cannot cover the load spread plus the offsets at tt and ff_hot.
      - serious
-     - Not fixed: the slope inputs cut the spread, but at tt and 0.5x load the calibrated swing is
-       371 mV, near the top of the range.
-     - Row ``swing`` at tt, 0.5x; open.
+     - Not fixed: the slope inputs cut the spread, but at ff_hot and 0.5x load the calibration ends at
+       code 15 with 393 mV.
+     - Row ``swing`` at ff_hot, 0.5x; open.
    * - A2
      - A 4 x 0.5 um race pair gives more than 5 mV of offset at the line.
      - serious
@@ -240,7 +240,7 @@ Findings on the revision
    * - A4
      - The ties carry real charge and could not pass the high tap at ss_cold.
      - serious
-     - Transmission-gate ties, 3 um, with a low-threshold PMOS; the inputs now settle within 2 mV
+     - Transmission-gate ties, 6 um since D1, with a low-threshold PMOS; the inputs now settle within 2 mV
        of their taps at ss_cold.
      - Row ``swing`` (ones and zeros within 6 mV at ss_cold).
    * - A5

@@ -115,6 +115,8 @@ in 21 % less CPU (swing at tt, 1x load and both skews, 372 against 472 CPU-secon
 configurations now use it. Over the whole run it moved no figure by more than 0.05 mV, and the
 200 MHz stretch row at ss_cold by one word. The clean CI run then took 134 CPU-minutes (sign-off
 run on 2500a29), still over the 100 CPU-minutes of finding R13 (signoff/pending, ci_cpu_time).
+With the trim bench at ss, 1.62 V and 105 C added as a configuration of its own, the run on
+20d81b8 took 128 CPU-minutes.
 
 Open: load dependence of the calibrated swing
 ---------------------------------------------
@@ -504,7 +506,10 @@ corner):
 The resistors make the driver's strength move less over the corners (DC at ss_hot 1.25 times
 the old driver, at tt 1.12 times, at ff_hot 1.10 times), but the fast end still gains a little:
 the calibrated swing at ff_hot with nominal load rose from 306 to 333 mV and at tt with half the
-load from 319 to 338 mV (swing, scratch configuration), closer to the limit of 360 mV. The far-end
+load from 319 to 338 mV, closer to the limit of 360 mV, and at ff_hot with half the load, already
+open, from 368 to 393 mV (swing, sign-off runs on 2500a29 and 20d81b8). The same runs lifted
+ss_cold with twice the load from 178 to 210 mV, still open, and dropped the 200 MHz stretch row at
+ss_cold from 53 to 11 words, which is not traced. The far-end
 common mode sits about 15 to 35 mV below mid-supply at ff_hot and tt (swing, cm_mv), where it
 sat within 15 mV before (sweep copy), because the gates' PMOS gained less than the NMOS. The history term at tt is still there and
 leaves one code of the calibration error at tt.

@@ -24,7 +24,7 @@ detector's load than lane 0 and swing more.
 
 Every figure below is from transistor-level simulation with the drawn driver, detector, control
 generator, receivers and calibration comparator as their extracted netlists (capacitance only) and
-every other block as its schematic, from the sign-off run of 2026-12-24 on commit 2500a29, recorded
+every other block as its schematic, from the sign-off run of 2026-12-25 on commit 20d81b8, recorded
 in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone). signoff's table marks
 these rows "on the schematic" because the benches also hold cells that are not drawn. What is not
 met stands in `signoff/pending` with its best figure.
@@ -33,34 +33,37 @@ met stands in `signoff/pending` with its best figure.
 |---|---|---|---|---|---|
 | PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
 | PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 319 / 320 / 299 | 305 / 292 / 178 | 368 / 306 / 309 | missed at ss_cold 2x, ff_hot 0.5x |
-| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 288 to 371 | | | missed |
-| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 312, 311 | | | met (tt) |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 338 / 319 / 306 | 316 / 303 / 210 | 393 / 333 / 311 | missed at ss_cold 2x, ff_hot 0.5x |
+| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 317 to 366 | | | missed |
+| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 310, 311 | | | met (tt) |
 | Calibration cycles from reset | at most 40 | 16 | 16 | 16 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 1 | 1 | 0 | met |
-| Victim swing change, even against odd neighbours | at most 20 % | 10.7 % | 2.3 % | 6.6 % | met |
+| Calibrated code against the sweep's best | at most 1 LSB | 1 | 0 | 0 | met |
+| Calibrated code against the sweep's best, ss at 1.62 V and 105 C (signoff/marnow_ss_hot.toml) | at most 1 LSB | | | | 1 (code 4 against 3), met |
+| Victim swing change, even against odd neighbours | at most 20 % | 11.2 % | 5.8 % | 6.5 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
-| Power with the mid-supply source | at most 400 uW | 730 | | | missed |
+| Power with the mid-supply source | at most 400 uW | 752 | | | missed |
 | Comparator trip, ones and zeros searches | 290 to 310 mV | 303.1, 303.6 | 299.2, 306.5 | 306.3, 302.3 | met |
 | Comparator trip move for 35 mV of common mode | at most 5 mV | 0.36 | 0.99 | 0.29 | met |
 | Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.1 | | | met |
-| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.11 | 3.0 | 0.008 | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.09 | 3.0 | 0.002 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
-| Detector race offset sigma, ones and zeros | at most 5 mV | 17.0, 22.5 | | | missed |
-| Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.45 | 1.22 | 0.51 | missed |
-| PRBS words at 200 MHz (stretch) | 64 | 64 | 53 | 64 | stretch, missed at ss_cold |
-| Energy per bit against a full-swing inverter (stretch) | under 30 % | 220 % | | | stretch, missed |
+| Detector race offset sigma, ones and zeros | at most 5 mV | 19.7, 25.3 | | | missed |
+| Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.47 | 1.21 | 0.59 | missed |
+| PRBS words at 200 MHz (stretch) | 64 | 64 | 11 | 64 | stretch, missed at ss_cold |
+| Energy per bit against a full-swing inverter (stretch) | under 30 % | 226 % | | | stretch, missed |
 
-The power row splits as detector 187, drivers 131, receivers 89, sample pulse 61, comparator 60,
-transmit equalize pulse 55, clock buffers 78, mid-supply 38 and control 32 uW. Each drawn cell
+The power row splits as detector 193, drivers 141, receivers 88, sample pulse 61, comparator 60,
+transmit equalize pulse 68, clock buffers 78, mid-supply 28 and control 34 uW. Each drawn cell
 also passes DRC, LVS and a row of its own on its extracted netlist (signoff/marnow_core.toml, same
 run). The drawn comparator decides in a window of its own that lasts until the rising clock,
 because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse
 (calcomp at ss_cold with the comparator's layout key and the sample pulse alone, a scratch
 configuration of 2026-12-24, in doc/failures.rst). The drawn detector's race is slower than its
 schematic, and a short that levels its first stage while it is off keeps the sixteen codes spread
-over 44 to 138 mV of far-end swing (trim, same sign-off run), but it raised the race offset, and
-the swing rows are open (doc/failures.rst).
+over 91 to 140 mV of far-end swing at the three corners and 95 mV at ss, 1.62 V and 105 C (trim,
+same sign-off run), but it raised the race offset, and the swing rows are open (doc/failures.rst).
+The drivers' series resistors let the slow, hot end reach code 0's trip before the falling edge,
+at the cost of 19 to 27 mV more calibrated swing at the fast end (doc/failures.rst).
 
 ## Using it
 
@@ -74,7 +77,8 @@ On a fresh machine:
 
 ```
 make link      # the main job: the whole link at tt, prints words_ok and the calibrated code
-make check     # the tests: cosimulation library, drawn core, pytest, signoff run on every configuration, open items
+make check     # the tests: cosimulation library, drawn core, pytest, signoff run on every configuration,
+               # the trim figures at ss, 1.62 V, 105 C (signoff/marnow_ss_hot.toml), open items
 ```
 
 `.ci/run` installs the packages and runs `make check`. Outside CI, `make layout` draws the core
