@@ -411,7 +411,7 @@ proc draw_control {} {
 # Each rail inverter is four columns, mirrored in pairs so that the outputs face each other, and
 # the two series resistors lie below the vss rail.
 proc draw_driver {} {
-    global net_track geometry
+    global net_track
     begin_cell driver
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
@@ -784,9 +784,9 @@ proc draw_detector_logic {race_width} {
     set p sky130_fd_pr__pfet_01v8
     set pl sky130_fd_pr__pfet_01v8_lvt
 
-    # Ties, each two devices side by side, at the landing of each input's column, leg switches under the input's outer column
-    # that holds its 1-unit leg: input, landing, tap, side of the tap, the 1-unit leg's switch
-    # and the direction of the others.
+    # Ties, each two devices side by side, at the landing of each input's column, leg switches
+    # under the input's outer column that holds its 1-unit leg: input, landing, tap, side of the
+    # tap, the 1-unit leg's switch and the direction of the others.
     foreach {input land tap side first step} [list x1 1.1 vl 1 6.6 -1 y1 13.5 vh -1 11.0 -1 \
             y2 [expr {$race_width + 1.1}] vl 1 68.5 -1 x2 [expr {$race_width + 13.5}] vh -1 51.0 -1] {
         set tie [expr {$land + 0.22 * $side}]
