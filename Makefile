@@ -36,12 +36,16 @@ link: cosim
 test:
 	python3 -m pytest -q tests
 
-# everything CI runs: build, tests, sign-off of every configuration, the trim figures at the
-# slow, hot crossing (calibrated and best code, swing at codes 0 and 15), open items
+# everything CI runs: build, tests, sign-off of every configuration, the trim figures of
+# signoff/marnow_conditions.toml (calibrated and best code, swing at codes 0 and 15) and its swing
+# at the strong end, open items
+CONDITIONS := build/signoff/marnow_conditions/spec
 check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@echo "trim bench at ss_hot (signoff/marnow_ss_hot.toml):"
-	@cat build/signoff/marnow_ss_hot/spec/trim/ss_hot/post.log
+	@for run in ss_hot tt_power_up_1.0 ss_cold_power_up_1.0 ff_cold ss_cold_cline_0.5; do \
+	  echo "trim bench, $$run (signoff/marnow_conditions.toml):"; cat $(CONDITIONS)/trim/$$run/post.log; done
+	@echo "swing bench, ff_cold (signoff/marnow_conditions.toml):"
+	@grep -E '^(cal_code|swing_one_mv|swing_zero_mv) ' $(CONDITIONS)/swing/ff_cold/run.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -4,10 +4,10 @@
 .include stimulus/prbs.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
-.param T={tclk_ns*1n} data_start=16 tstop={27.6*T}
-* 10 cycles of data, from the rising edge of cycle 17, the first after the calibration
-.csparam tfrom={17.5*T}
-.csparam tto={27.5*T}
+.param T={tclk_ns*1n} data_start=25 tstop={36.6*T}
+* 10 cycles of data, from the rising edge of cycle 26, the first after the calibration
+.csparam tfrom={26.5*T}
+.csparam tto={36.5*T}
 .csparam vsup={vdd}
 .csparam period={T}
 

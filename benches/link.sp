@@ -4,7 +4,7 @@
 .include stimulus/prbs.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
-.param T={tclk_ns*1n} data_start=16 tstop={84*T}
+.param T={tclk_ns*1n} data_start=25 tstop={93*T}
 .csparam vhalf={vdd/2}
 .csparam tcode={tstop-T}
 

@@ -7,7 +7,7 @@
 .include stimulus/prbs.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0 state=0
-.param T={tclk_ns*1n} data_start=16 tstop={30.6*T}
+.param T={tclk_ns*1n} data_start=25 tstop={39.6*T}
 
 .ic v(xlink.xrx.xrx0.qn)={state*vdd}
 .ic v(xlink.xrx.xrx0.qp)={(1-state)*vdd}

@@ -2,10 +2,10 @@
 .include ../circuits/link.spice
 
 .param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
-.param T={tclk_ns*1n} tstop={19.6*T}
-* the calibration ends at cycle 16; ones are driven in cycle 17 and zeros in cycle 18, sampled 2 % of a
-* cycle before the receive clock falls
-.param tone={18*T+skew_ns*1n-0.02*T} tzero={19*T+skew_ns*1n-0.02*T}
+.param T={tclk_ns*1n} tstop={29.6*T}
+* the calibration ends at cycle 25; the data alternate from cycle 26, and the ones of cycle 27 and the
+* zeros of cycle 28 are sampled 2 % of a cycle before the receive clock falls
+.param tone={28*T+skew_ns*1n-0.02*T} tzero={29*T+skew_ns*1n-0.02*T}
 
 .include fixture.spice
 
@@ -20,13 +20,13 @@ vdat3 dsrc3 0 pulse(0 {vdd} {0.75*T} 100p 100p {T-100p} {2*T})
 .csparam vhalf={vdd/2}
 .csparam tone={tone}
 .csparam tzero={tzero}
-.csparam tres1={18.5*T-50p}
-.csparam tres0={19.5*T-50p}
+.csparam tres1={28.5*T-50p}
+.csparam tres0={29.5*T-50p}
 .csparam tcode={tstop-T}
-.csparam trise1={17.5*T-0.1*T}
-.csparam trise0={18.5*T-0.1*T}
-.csparam tfall1={18*T}
-.csparam tfall0={19*T}
+.csparam trise1={27.5*T-0.1*T}
+.csparam trise0={28.5*T-0.1*T}
+.csparam tfall1={28*T}
+.csparam tfall0={29*T}
 
 .tran 50p {tstop}
 .control

@@ -70,6 +70,7 @@ XMd2n n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 p
 XMd2m m2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMx2n n2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two thirds of the diode, so the stage gains without latching
 XMx2m m2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq2 n2 en m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ levels the second stage while the race is off too; without it a race that ran in the last cycle tripped about 40 ps earlier than one that had idled, 15 to 20 mV of far-end swing at tt
 XMgn vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMgm vss m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -125,11 +126,11 @@ Xdh vh vss det_unit8
 Xdm vm vss det_unit8
 Xdl vl vss det_unit8
 
-* slope inputs: high-pass copies of t and c about the middle tap, about 0.3 ns with the pairs' gates
+* slope inputs: high-pass copies of t and c about the middle tap, about 0.45 ns with the pairs' gates
 Xcht t ht det_unit8
 Xchc c hc det_unit8
-XRht ht vm vss sky130_fd_pr__res_high_po w=0.35 l=2
-XRhc hc vm vss sky130_fd_pr__res_high_po w=0.35 l=2
+XRht ht vm vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3 um, not 2: the larger slope term brought the calibrated swing at ff, 1.98 V and -40 C from 365 to 348 mV
+XRhc hc vm vss sky130_fd_pr__res_high_po w=0.35 l=3
 
 * bias branch, about 6 uA at tt
 * Four units, not eight: the drawn race's wiring slowed it, and twice the current took about

@@ -71,8 +71,8 @@ Xx2 t x2 t eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
 Xy2 c y2 c eq eqb leg0 leg1 leg2 leg3 vdd vss txd_input
 Xcht t ht txd_unit8
 Xchc c hc txd_unit8
-XRht ht hm vss sky130_fd_pr__res_high_po w=0.35 l=2
-XRhc hc hm vss sky130_fd_pr__res_high_po w=0.35 l=2
+XRht ht hm vss sky130_fd_pr__res_high_po w=0.35 l=3
+XRhc hc hm vss sky130_fd_pr__res_high_po w=0.35 l=3
 XRhm hm vmid vss sky130_fd_pr__res_high_po w=0.35 l=46
 XMx1 vss x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy1 vss y1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -41,15 +41,18 @@ race trips. A keeper holds the trip until the clock falls. Only the race of lane
 (taken from driver 0's latch, after the mux) is enabled, from the rising edge until it trips, so
 the race current flows for about 1.2 ns a cycle at tt. The tails are mirrors of a bias branch (a
 poly resistor into an NMOS diode, about 6 uA); while a race is off a trickle of about 0.6 uA keeps
-its stages biased, and a small PMOS shorts the first stage's outputs, so that it starts level
-whatever it decided last and after any run of the other bit.
+its stages biased, and a small PMOS shorts each stage's outputs, so that it starts level
+whatever it decided last, after any run of the other bit, and whether or not it ran in the last
+cycle.
 
 **Slope inputs.** The race's delay makes the overshoot follow the slew, which follows the load.
 Each race's first stage therefore has a second pair on high-pass copies of t0 and c0 (8 unit
-cells into about 3 kohm to the divider's middle tap, about 0.3 ns with the pairs' gates), which adds a term in
-proportion to the near end's slope and trips a steep line earlier. In scratch runs it cut the
-far-end swing spread between 0.5x and 2x load at code 8 from 140 to 97 mV at tt, 94 to 56 mV at
-ss_cold and 170 to 107 mV at ff_hot.
+cells into a 3 um poly resistor, about 4.5 kohm, to the divider's middle tap, about 0.45 ns with
+the pairs' gates), which adds a term in proportion to the near end's slope and trips a steep line
+earlier. With 2 um resistors, in scratch runs, it cut the far-end swing spread between 0.5x and
+2x load at code 8 from 140 to 97 mV at tt, 94 to 56 mV at ss_cold and 170 to 107 mV at ff_hot.
+The 3 um resistors brought the calibrated swing at ff, 1.98 V and -40 C from 365 to 348 mV
+(swing, scratch configuration with that corner).
 
 **Budget.** The divider and the bias branch draw about 8 uA together; the races draw only
 while they run. Lanes 1 to 3 carry a copy of the detector's schematic input network (the four

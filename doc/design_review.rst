@@ -356,9 +356,15 @@ Findings on the running design
      - At ss, 1.62 V and 105 C the near end reached code 0's trip only at the falling edge.
      - serious
      - Series poly resistors in the driver; ties twice as wide.
-     - Row ``cal_code_error_ss_hot`` (``signoff/marnow_ss_hot.toml``).
+     - Row ``cal_code_error_ss_hot`` (``signoff/marnow_conditions.toml``).
    * - D2
      - The interface let data move right after the rising edge and named no wait before reset.
      - minor
      - Interface table corrected.
      - Start-up bench with the supply ramped from zero (``doc/runs/startup_ramp.md``).
+   * - D3
+     - With the clocks running through a long reset the calibration missed the sweep by 2 codes
+       at tt and 5 at ss_cold.
+     - serious
+     - Race's second stage levelled while off; three cycles a bit; code 0 in reset.
+     - Row ``cal_code_error_power_up`` (``signoff/marnow_conditions.toml``).

@@ -462,7 +462,7 @@ the clock at codes 0 and 1, and the sixteen codes moved the far-end swing by 1 t
 near the calibrated code (trim at ss_hot, scratch configuration with the drawn cells: 278 mV at
 code 0, 219 mV at code 15, step 1.9 mV). The pull-down path was the weak one, two minimum NMOS
 at 105 C: the rails drew 66 and 43 uA against 137 and 110 uA at ff_hot (DC, line 150 mV off
-mid-supply). The trim bench at ss_hot is now a row of its own, in signoff/marnow_ss_hot.toml.
+mid-supply). The trim bench at ss_hot is now a row of its own, in signoff/marnow_conditions.toml.
 
 Measures that did not work, each a sweep-only copy of the trim bench's link at ss_hot, tt and
 ff_hot with an edited extracted netlist (scratch):
@@ -534,3 +534,93 @@ specification was missed, so only the documents changed.
   a moving threshold and keeps the wrong code until the next reset. The start-up bench begins
   from an operating point, so it never saw this. One run with the supply ramped from zero
   (doc/runs/startup_ramp.md) gives the 2 us that the table now states.
+
+Calibration after a reset held with the clocks running
+------------------------------------------------------
+With the clocks running while rst_n was held low, as on a chip whose clock starts with its
+supply, the calibration ended 2 codes from the sweep's best at tt and 5 to 6 at ss_cold. The
+trim and swing benches released rst_n one cycle after the clocks started, and the start-up bench
+began from an operating point, so none of them saw it. The trim bench now has a power-up mode
+(``power_up = 1``: supply, mid-supply and reference ramp from zero in 20 ns, clocks from time
+zero, rst_n released 2 us after the supply, and the sweep copy sweeping after the release), and
+``cal_code_error_power_up`` in ``signoff/marnow_conditions.toml`` runs it at tt and ss_cold.
+
+Three causes, each found on a copy of the trim deck with rst_n held 30 cycles and the sweep
+delayed as long, on the extracted cells (scratch configuration of the row's corner), and on the
+detector alone with its near end driven from sources (scratch):
+
+- The tap difference at the rising edge is not the divider's. The ties' channel charge differs
+  between the two taps, and the taps recover through some 240 kohm, so within about 150 ns of
+  the clock starting the difference settles 6 % below its operating point at tt and ss_cold (196
+  to 184 mV at tt), whatever the data; with no swing at all it settles alike. A bench that
+  starts calibrating one cycle after the clocks calibrates during that drift, and a reset held
+  longer calibrates after it. The sweep copy's last codes are swept settled in either case, so
+  the best code did not move (13 at tt, 8 at ss_cold). This is not a fault of the circuit; the
+  threshold that the codes span is the settled one. A capacitor of about 1 pF on each tap held
+  the difference within 1 % of the divider's (detector alone), but moved the code range up, code
+  15 from 285 to 328 mV at tt (trim), and was not kept.
+- The race remembered whether it ran in the last cycle. Its second stage's outputs recover for
+  tens of nanoseconds after the race turns off, so a race that ran in the cycle before tripped
+  about 40 ps earlier than one that had idled (detector alone, schematic, a line step that crosses
+  the trip at 375 mV/ns). Each search drives one polarity, so every decision it takes is on a
+  one after a one, or a zero after a zero, while the sweep alternates: at tt, code 12 gave ones of
+  298 mV in the search and 317 mV in the sweep. Fix: a 0.42 um PMOS shorts n2 to m2 while the race
+  is off, as the first stage already had; the difference fell to 11 ps (detector alone) and the
+  search's ones at code 12 to within 3 to 6 mV of the sweep's (trim at tt). An earlier attempt
+  with this short had changed little (above, "Race that remembered its last decision"), before
+  the first stage's short had gone in.
+- At ss_cold the comparator decided too late for the logic. With the far end 30 to 40 mV above
+  the reference, its StrongARM set the SR latch about 4.7 ns after the falling clock edge, and ret
+  reached the logic after the rising edge at which it was read, so the logic took the previous cycle's
+  decision: held 30 cycles, the search read code 4 (342 mV) as low and ended at code 3 against
+  the sweep's best 8. A nor2_4 in place of the window latch's nor2_1 brought it to code 5. Fix:
+  each bit now takes three cycles, the trial code is driven for two and the decision is read at
+  the edge after the second, so a decision that comes after the first edge is still the trial
+  code's. The calibration takes 25 cycles, within the 40 of the specification.
+
+A fourth showed only after a power-up. While rst_n was low the code was 8, so leg 3 of every race
+input was switched out for the whole start-up and its node floated from wherever the ramp left
+it. When the search switched the leg in, the node's charge landed on the taps: at ss_cold vl
+fell by 160 mV and the tap difference from 165 to 142 mV, the line swung 208 mV at code 4 against
+342 mV held, and the calibration ended at code 2 (supply ramped from zero, rst_n released at 2.02 us,
+on the whole link, scratch). Fix: the logic holds code 0 while rst_n is low, so every leg is
+switched in and every leg node sits at ground until the search switches it out; the first edge
+after reset sets code 8.
+
+With the three fixes, held 30 cycles, the calibration ended at code 12 against the sweep's best
+13 at tt and at 8 against 8 at ss_cold, and released one cycle after the clocks started at 12
+against 13 and 8 against 8 (trim, scratch configurations, extracted cells with the new short
+added to the detector's netlist).
+
+The strong end after the series resistors
+-----------------------------------------
+The drivers' series resistors raised the drive at the fast end by about a tenth, and at fast
+transistors, 1.98 V and -40 C (ff_cold: resistors and capacitors low, nominal load) the
+calibration ran to code 15 with 365 mV of far-end swing for ones and 352 mV for zeros, against
+at most 360 mV; code 15 gave 366 mV in the sweep and code 0 489 mV (swing and trim, scratch
+configuration with that corner, on the design with the three fixes above). At ss_cold with half
+the line load the near end reaches the top codes' thresholds on its fast first rise, so from code
+9 up the zeros swung 329 to 333 mV whatever the code, and the calibration ended at code 15
+against the sweep's best 13. ``signoff/marnow_conditions.toml`` now holds both as rows
+(``swing_ff_cold``, ``cal_code_error_ff_cold``, ``cal_code_error_half_load``).
+
+Attempts, each on the extracted cells with the change written into the detector's netlist and
+the copies on lanes 1 to 3 (swing at ff_cold, trim at ss_cold with half the load, scratch):
+
+1. Slope resistors 3 um long instead of 2, a larger slope term: ff_cold 348 mV for ones and 337
+   mV for zeros, met; tt best code 11 and calibrated 10, ss, 1.62 V and 105 C best 1 and
+   calibrated 0 with 303 mV at code 0, ff_hot with half the load 393 mV (was 399), ss_cold with
+   twice the load 210 mV (unchanged), tt with half the load 342 mV. At ss_cold with half the load
+   the zeros still sat at 323 to 328 mV from code 9 up, and the calibration ended at 15 against
+   the sweep's best 11.
+2. Slope resistors 4 um: at ss_cold with half the load the zeros sat at 317 to 325 mV from code 7
+   up, and the calibration ended at 15 against the sweep's best 9.
+3. As 1, with every device of the control generator twice as wide, for a shorter loop delay:
+   the wider gates slowed the races' outputs instead, ff_cold gave 352 mV, and at ss_cold with
+   half the load the zeros sat at 336 to 345 mV and the calibration ended at 15 against 9.
+
+Attempt 1 is the design now. The zeros' floor at ss_cold with half the load most likely comes
+from the drive that goes on after the trip, 1.2 ns there (row loop_delay, open); why the zeros
+swing about 20 mV more than the ones on that steep a line is not traced. The calibration then
+ends at the top code, with 5 mV more swing than the sweep's best code. The row stays open in
+``signoff/pending``.

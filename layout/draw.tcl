@@ -698,6 +698,7 @@ proc draw_detector_race {} {
     transistor XMx2n p $pl 1 0.35 21.1 {n2 m2 vdd}
     transistor XMx2m p $pl 1 0.35 22.6 {vdd n2 m2}
     transistor XMd2m p $pl 1.5 0.35 23.8 {vdd m2 m2}
+    transistor XMq2 p $p 0.42 0.15 18.2 {n2 en m2}
     transistor XMt2a n $n 4 0.15 32.7 {s2 en k2}
     transistor XMt2b n $n 4 0.15 33.7 {s2 en k2}
     transistor XMt2c n $n 4 0.15 34.7 {s2 en k2}
@@ -726,7 +727,7 @@ proc draw_detector_race {} {
     foreach {net index} {en 0 x 0 nb 1 y 1 hx 2 o 2 p 2 hy 3 n2 3 out 3 n1 4 pb 4 m2 5 m1 6} {
         track $net g $index
     }
-    foreach {net index} {n1 0 n2 0 m2 0 o 0 out 0 m1 1 p 1 hp 1} {
+    foreach {net index} {n1 0 m2 0 o 0 out 0 m1 1 n2 1 p 1 hp 1} {
         track $net p $index
     }
     # x and y land either side of the pairs, hx and hy right of them, where the cell above
@@ -905,6 +906,8 @@ set mim_gaps {2.13 2.53 2.93}
 # Resistor pieces of 23 um, two to a schematic unit: the bias branch (ending at the row's
 # seventeenth piece), the tap divider, and the taps counted in pieces from the divider's top
 set bias_pieces 8
+# the slope inputs' resistors to the middle tap (um)
+set slope_l 3
 set div_pieces 46
 array set div_taps {vh 14.5 vm 17.5 vl 19.5}
 
@@ -954,14 +957,14 @@ proc mim_columns {} {
 # of dummy units on top. The resistors sit right of the races. Nets cross the band on met3 (the
 # leg nodes on met1 and met3) and run down over the blocks on met4 to the risers they land on.
 proc draw_detector {} {
-    global block mim_pitch_x mim_pitch_y mim_track mim_gaps bias_pieces div_pieces div_taps
+    global block mim_pitch_x mim_pitch_y mim_track mim_gaps bias_pieces div_pieces div_taps slope_l
 
     draw_detector_race
     set race_width [expr {$block(race,x_high) - $block(race,x_low)}]
     draw_detector_logic $race_width
     set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
     set long [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 23 guard 0]
-    set short [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 2 guard 0]
+    set short [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $slope_l guard 0]
 
     begin_cell detector
 
@@ -1168,7 +1171,8 @@ proc draw_detector {} {
     set bias_first [expr {$bias_last + 1 - $bias_pieces}]
     set div_first [expr {$bias_last + 1}]
     set div_last [expr {$div_first + $div_pieces - 1}]
-    set ys [expr {$ry - 10.5}]
+    # the slope resistors' foot stays on the middle tap's line whatever their length
+    set ys [expr {$ry - 11.5 + $slope_l / 2.0}]
     foreach j {0 1} {
         box values 0 0 0 0
         getcell $short child 0 0 parent [format %.3fum [expr {$rx + $pitch * $j}]] [format %.3fum $ys]
@@ -1191,7 +1195,8 @@ proc draw_detector {} {
         rect metal1 [expr {$rx + $pitch * $j - 0.125}] [expr {$y - 0.15}] \
             [expr {$rx + $pitch * ($j + 1) + 0.125}] [expr {$y + 0.15}]
     }
-    foreach {net j y} [list ht 0 [expr {$ys + 2.0}] hc 1 [expr {$ys + 2.0}] \
+    set slope_top [expr {$ys + $slope_l / 2.0 + 1.0}]
+    foreach {net j y} [list ht 0 $slope_top hc 1 $slope_top \
             nb $bias_last $bottom_join vh $tap_x(vh) $tap_y(vh) vm $tap_x(vm) $tap_y(vm) \
             vl $tap_x(vl) $tap_y(vl)] {
         set x [expr {$rx + $pitch * $j}]

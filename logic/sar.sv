@@ -2,9 +2,15 @@
 // selected on every lane and two four-bit successive-approximation searches run
 // from code 8, the first with lane 0 driving ones and the second with zeros and
 // the reference swapped, so that the comparator's decision is read inverted.
-// Each bit takes two cycles because a trial code reaches the drive at the next
-// rising edge and its decision is read at the one after, and the final code is
-// the mean of the two results, rounded up.
+// Each bit takes three cycles: a trial code reaches the drive at the next
+// rising edge and is driven for two cycles, and the decision is read at the
+// edge after the second. The comparator decides on each of the two; at slow
+// corners a decision may reach the logic only after the edge that follows its
+// sample, so the logic reads it one edge later, when either decision is the
+// trial code's. The final code is the mean of the two results, rounded up.
+// While rst_n is low the code is 0, so that every leg is switched in and none
+// of the detector's leg nodes floats at power-up; the first edge after reset
+// sets the first trial code.
 
 module sar (
   input  logic       clk,
@@ -18,33 +24,39 @@ module sar (
 );
 
   logic [3:0] trial;
-  logic       decision_due;
+  logic [1:0] count;      // edges since the trial code was set; 3 until the first one is
   logic [3:0] ones_code;
 
+  logic       decision_due;
   logic       keep;
   logic [3:0] decided;
   logic [4:0] sum;
 
   // The swing falls as the code rises, so a swing above target keeps the
   // trial bit. With swap high the comparator's sense is reversed.
-  assign keep    = cmp ^ swap;
-  assign decided = keep ? code : code & ~trial;
-  assign sum     = {1'b0, ones_code} + {1'b0, decided} + 5'd1;
+  assign decision_due = count == 2'd2;
+  assign keep         = cmp ^ swap;
+  assign decided      = keep ? code : code & ~trial;
+  assign sum          = {1'b0, ones_code} + {1'b0, decided} + 5'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code         <= 4'd8;
-      trial        <= 4'b1000;
-      decision_due <= 1'b0;
-      ones_code    <= 4'd0;
-      sel          <= 1'b1;
-      pat          <= 1'b1;
-      swap         <= 1'b0;
-      done         <= 1'b0;
+      code      <= 4'd0;
+      trial     <= 4'b1000;
+      count     <= 2'd3;
+      ones_code <= 4'd0;
+      sel       <= 1'b1;
+      pat       <= 1'b1;
+      swap      <= 1'b0;
+      done      <= 1'b0;
     end else if (!done) begin
-      decision_due <= !decision_due;
+      count <= (decision_due || count == 2'd3) ? 2'd0 : count + 2'd1;
 
-      if (decision_due) begin
+      // first trial code of the ones search
+      if (count == 2'd3) begin
+        code <= trial;
+
+      end else if (decision_due) begin
         if (trial != 4'b0001) begin
           trial <= trial >> 1;
           code  <= decided | (trial >> 1);

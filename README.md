@@ -78,7 +78,7 @@ On a fresh machine:
 ```
 make link      # the main job: the whole link at tt, prints words_ok and the calibrated code
 make check     # the tests: cosimulation library, drawn core, pytest, signoff run on every configuration,
-               # the trim figures at ss, 1.62 V, 105 C (signoff/marnow_ss_hot.toml), open items
+               # the figures of signoff/marnow_conditions.toml, open items
 ```
 
 `.ci/run` installs the packages and runs `make check`. Outside CI, `make layout` draws the core
@@ -91,9 +91,9 @@ half and twice the nominal line capacitance; their results are recorded in doc/r
 | Port | Macro | Direction | Function |
 |---|---|---|---|
 | clk | transmit | in | system clock at the SRAM end; drive while high, equalize while low |
-| rst_n | transmit | in | active-low reset, starts the calibration when released. Release it at least 2 us after the supply has reached its level (start-up bench with the supply ramped from zero, doc/runs/startup_ramp.md): the detector's taps settle slowly after power-up, and a calibration started sooner trims to a wrong code, which stays until the next reset. |
+| rst_n | transmit | in | active-low reset, starts the calibration when released. Release it at least 2 us after the supply has reached its level: the detector's taps settle slowly after power-up (doc/runs/startup_ramp.md), and a calibration started sooner trims to a wrong code, which stays until the next reset. The clocks may run while rst_n is held low, for any length of time (row cal_code_error_power_up, signoff/marnow_conditions.toml). |
 | d0 to d3 | transmit | in | data; must be held after the rising edge until the drivers' latches have closed, and may move from a quarter cycle after the rising edge (as the benches drive them) until the falling edge. Data that move right after the rising edge reach the word being driven and fail. |
-| done | transmit | out | high once the calibration has finished |
+| done | transmit | out | high once the calibration has finished, 25 cycles after rst_n is released |
 | code0 to code3 | transmit | out | calibrated detector code |
 | clk | receive | in | system clock at the accelerator end, within 0.5 ns of the transmit clock |
 | q0 to q3 | receive | out | received data, set by the StrongARMs shortly after the falling edge and held for a cycle |
@@ -131,12 +131,17 @@ the threshold, so the swing falls as the code rises; nothing is kicked, so no ch
 line. Each race is a two-stage amplifier with a PMOS cross-coupled load and added gate
 capacitance in its second stage, and a second input pair on high-pass copies of t0 and c0 that
 makes a steeper line trip earlier. Only the race of lane 0's latched bit runs, from the rising
-edge until it trips; a latch then holds its output until the clock falls.
+edge until it trips; a latch then holds its output until the clock falls. While a race is off, a
+small PMOS levels each of its two stages, so that it starts alike whether or not it ran in the
+cycle before.
 
 **Calibration.** After reset the logic selects the pattern on every lane and runs two four-bit
 searches from code 8: first with lane 0 driving ones, then zeros with the reference swapped and
-the decision inverted. The final code is the mean of the two, rounded up. Each bit takes two
-cycles, and `done` rises at the 16th rising edge after reset. The logic is `logic/sar.sv`,
+the decision inverted. The final code is the mean of the two, rounded up. Each bit takes three
+cycles: the trial code is driven for two, and the decision is read at the edge after the second,
+so that a comparator slow to decide at ss_cold still reports the trial code. While rst_n is low
+the code is 0, so that no leg node floats at power-up, and the first edge after the release sets
+code 8; `done` rises at the 25th rising edge after reset. The logic is `logic/sar.sv`,
 cosimulated in ngspice through d_cosim and Verilator behind bridges and kit buffers.
 
 **Calibration comparator.** Four equal 40 fF hold capacitors track lane 0's far end and the
@@ -146,8 +151,9 @@ each side of a four-input StrongARM holds the mean of one signal and one referen
 decision is then balanced near mid-supply, the line's common mode cancels, and receiver 0's
 decision cannot disturb the reading. The StrongARM's tail stays on from the sample pulse to the
 next rising clock (a NOR latch at the receive macro), so the far-end equalize may start while it
-decides. An SR latch holds dec for the logic, which reads it half a cycle later over the 2 mm ret
-wire.
+decides. An SR latch holds dec for the logic, which reads it over the 2 mm ret wire at a rising
+edge, one and a half cycles after the first sample of a trial code and half a cycle after the
+second.
 
 **Skew.** The link is specified for up to 0.5 ns of skew either way between the two macros'
 clocks; the calibration runs at the same skew and absorbs it.

@@ -1,8 +1,9 @@
 # Blocks at the corner crossings
 
 These runs predate the drivers' series resistors and the wider detector ties of 2026-12-25 and
-were not run again; the trim bench at the first crossing (ss_hot) is now a configuration of its
-own, signoff/marnow_ss_hot.toml, in every sign-off run.
+were not run again; the trim bench at the first crossing (ss_hot) is now a row of
+signoff/marnow_conditions.toml, in every sign-off run, with the trim and swing benches at ff,
+1.98 V and -40 C.
 
 Recorded from `make crossings` on 2026-12-24, after the detector's bias and divider change, the
 longer sample pulse and the wider comparator switches, with schematic netlists and the
