@@ -38,6 +38,8 @@ csret sretn 0 5f
 .tran 50p {tstop}
 .control
 set num_threads=1
+* only what the measurements read, so that the power-up record stays small
+save v(clk) v(rclk) v(st) v(sc) v(sk0) v(sk1) v(sk2) v(sk3) v(spat) v(code0) v(code1) v(code2) v(code3) v(done) v(rst_n)
 run
 meas tran tdone when v(done)=$&vhalf rise=1
 echo "line_scale = $&cline"
