@@ -42,8 +42,8 @@ test:
 CONDITIONS := build/signoff/marnow_conditions/spec
 check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@for run in ss_hot tt_power_up_1.0 ss_cold_power_up_1.0 ff_cold ss_cold_cline_0.5; do \
-	  echo "trim bench, $$run (signoff/marnow_conditions.toml):"; cat $(CONDITIONS)/trim/$$run/post.log; done
+	@for run in ss_hot tt_power_up_1 ss_cold_power_up_1 ff_cold ss_cold_cline_0.5; do \
+	  echo "trim bench, $$run (signoff/marnow_conditions.toml):"; cat $(CONDITIONS)/trim/$$run/post.log || exit 1; done
 	@echo "swing bench, ff_cold (signoff/marnow_conditions.toml):"
 	@grep -E '^(cal_code|swing_one_mv|swing_zero_mv) ' $(CONDITIONS)/swing/ff_cold/run.log
 	@echo "signoff/pending:"

@@ -2,8 +2,7 @@
 * The deck sets T and skew_ns and drives dsrc0 to dsrc3. The bench's own cells run from vddb.
 * With power_up = 1 the supply, the mid-supply and the reference ramp from zero in 20 ns, as at a
 * chip's power-up, and rst_n is released 2 us after the supply has reached its level, as the
-* interface table asks; the clocks run from time zero either way. The deck may set release (the
-* time at which rst_n rises) after its .include of this file.
+* interface table asks; the clocks run from time zero either way.
 .param power_up=0 ramp={20n} release={power_up > 0.5 ? ramp+2u : T}
 .param level0={1-power_up}
 

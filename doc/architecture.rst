@@ -98,8 +98,10 @@ rest of the low half. Once the switches are open the comparator needs nothing of
 far-end equalize may start under it. Drawn and extracted, it decides in up to 2.2 ns at ss_cold,
 and the sample pulse lasts 1.95 ns there (it starts about 0.2 ns after the falling edge and ends
 with the delay at 2.2 ns). The window ends 5 ns after the falling edge at 100 MHz. The decision
-passes to an SR latch that holds dec through the precharge, and the logic reads it at the next
-rising edge of the transmit clock. The precharge now follows the rising clock, when the switches
+passes to an SR latch that holds dec through the precharge, and the logic reads it at the rising
+edge of the transmit clock that ends a trial code's second cycle, half a cycle after the second
+sample and one and a half after the first, because near its trip the comparator can take longer
+than the half cycle at ss_cold. The precharge now follows the rising clock, when the switches
 already track again, so its kick reaches the line through the closed switches instead of the hold
 capacitors alone.
 

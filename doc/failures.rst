@@ -116,7 +116,10 @@ configurations now use it. Over the whole run it moved no figure by more than 0.
 200 MHz stretch row at ss_cold by one word. The clean CI run then took 134 CPU-minutes (sign-off
 run on 2500a29), still over the 100 CPU-minutes of finding R13 (signoff/pending, ci_cpu_time).
 With the trim bench at ss, 1.62 V and 105 C added as a configuration of its own, the run on
-20d81b8 took 128 CPU-minutes.
+20d81b8 took 128 CPU-minutes. The run on e022aa4 took 414 CPU-minutes, an upper bound since other
+simulations ran beside it for half of it: the trim bench from power-up holds reset for 2 us of
+the whole link and its sweep copy, about 55 minutes a run at tt and at ss_cold, and the
+three-cycle bits added nine cycles to every bench that calibrates. This is not mended.
 
 Open: load dependence of the calibrated swing
 ---------------------------------------------
@@ -590,7 +593,11 @@ after reset sets code 8.
 With the three fixes, held 30 cycles, the calibration ended at code 12 against the sweep's best
 13 at tt and at 8 against 8 at ss_cold, and released one cycle after the clocks started at 12
 against 13 and 8 against 8 (trim, scratch configurations, extracted cells with the new short
-added to the detector's netlist).
+added to the detector's netlist). They widened the swing over the 10 mismatch samples at tt, an
+open row, from 317 to 366 mV to 305 to 386 mV (swing, the same samples, drawn cells with the new
+short and 2 um slope resistors); which of the three did it is not traced. With all of it drawn,
+the power-up row ends at code 10 against the sweep's best 11 at tt and at 4 against 5 at ss_cold
+(trim with power_up = 1, sign-off run on e022aa4).
 
 The strong end after the series resistors
 -----------------------------------------
@@ -610,7 +617,9 @@ the copies on lanes 1 to 3 (swing at ff_cold, trim at ss_cold with half the load
 1. Slope resistors 3 um long instead of 2, a larger slope term: ff_cold 348 mV for ones and 337
    mV for zeros, met; tt best code 11 and calibrated 10, ss, 1.62 V and 105 C best 1 and
    calibrated 0 with 303 mV at code 0, ff_hot with half the load 393 mV (was 399), ss_cold with
-   twice the load 210 mV (unchanged), tt with half the load 342 mV. At ss_cold with half the load
+   twice the load 210 mV (unchanged), tt with half the load 342 mV, the swing over the 10 mismatch
+   samples at tt 277 to 379 mV against 305 to 386 mV with 2 um resistors (swing, sign-off run on
+   e022aa4 and the same samples with 2 um resistors). At ss_cold with half the load
    the zeros still sat at 323 to 328 mV from code 9 up, and the calibration ended at 15 against
    the sweep's best 11.
 2. Slope resistors 4 um: at ss_cold with half the load the zeros sat at 317 to 325 mV from code 7
