@@ -906,10 +906,11 @@ set mim_gaps {2.13 2.53 2.93}
 # Resistor pieces of 23 um, two to a schematic unit: the bias branch (ending at the row's
 # seventeenth piece), the tap divider, and the taps counted in pieces from the divider's top
 set bias_pieces 8
-# the slope inputs' resistors to the middle tap (um)
-set slope_l 3
 set div_pieces 46
 array set div_taps {vh 14.5 vm 17.5 vl 19.5}
+
+# length of the slope inputs' resistors to the middle tap (um)
+set slope_l 3
 
 # Columns of the array, left to right. Each race input has four columns, mirrored in pairs about
 # the array's centre, so that its coupling and each of its legs share one centroid with the
