@@ -37,15 +37,17 @@ test:
 	python3 -m pytest -q tests
 
 # everything CI runs: build, tests, sign-off of every configuration, the trim figures of
-# signoff/marnow_conditions.toml (calibrated and best code, swing at codes 0 and 15) and its swing
-# at the strong end, open items
+# signoff/marnow_conditions.toml (calibrated and best code, swing at codes 0 and 15), its swing at
+# the strong end and its swing with repeated bits at half the load, open items
 CONDITIONS := build/signoff/marnow_conditions/spec
 check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@for run in ss_hot tt_power_up_1 ss_cold_power_up_1 ff_cold ss_cold_cline_0.5; do \
+	@for run in ss_hot tt_power_up_1 ss_cold_power_up_1 ff_cold ss_cold_cline_0.5 tt_cline_0.5 ff_hot_cline_0.5; do \
 	  echo "trim bench, $$run (signoff/marnow_conditions.toml):"; cat $(CONDITIONS)/trim/$$run/post.log || exit 1; done
 	@echo "swing bench, ff_cold (signoff/marnow_conditions.toml):"
 	@grep -E '^(cal_code|swing_one_mv|swing_zero_mv) ' $(CONDITIONS)/swing/ff_cold/run.log
+	@echo "swing bench, tt, half the load, repeated bits (signoff/marnow_conditions.toml):"
+	@grep -E '^(cal_code|swing_(one|zero)_m(ax|in)_mv) ' $(CONDITIONS)/swing/tt_cline_0.5_repeat_1/run.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

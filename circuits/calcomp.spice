@@ -28,11 +28,23 @@ XC4 hrn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XC1
 * reference capacitor. Each side of the StrongARM then holds the mean of one signal
 * and one reference sample, (inp + refn)/2 against (inn + refp)/2, so the decision
 * is a balanced one near mid-supply and the common mode of the line cancels. The
-* NMOS turn on only above trkb = Vin + Vt, after the PMOS switches are off. The
-* shorts also leave the two signal capacitors within a few mV of each other, so
-* they return almost no differential charge to the line when tracking starts again.
+* NMOS turn on only above trkb = Vin + Vt, after the PMOS switches are off.
 XMq1 hp trkb hrn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ with the tail delay, keeps the trip within 2.5 mV for 35 mV of common mode
 XMq2 hn trkb hrp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches XMq1
+
+* hold reset
+* Once the latch has decided, one of oa and ob is low and shorts hp to hn and hrp to hrn, so that
+* all four capacitors hold one mean and return no differential charge to the line when tracking
+* starts again. After a held zero (hp - hn = 320 mV at the ones' reference) they gave the line back
+* a kick worth 16 to 19 mV of the next bit's far-end swing at tt and half the load. oa and ob fall
+* together to about 1.4 V at tt before they part, well above the held nodes, so no device conducts
+* before the latch has decided. Each held node carries two terminals and each of oa and ob two
+* gates, so that the share keeps its weights and the latch its balance; a reset on the signal
+* side alone moved the trip from 303 to 291 mV.
+XMr1 hp oa hn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low vt: the held nodes sit near 0.8 V at ss_cold
+XMr2 hn ob hp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMr1
+XMr3 hrp oa hrn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMr1
+XMr4 hrn ob hrp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMr1
 
 * inputs
 XM1 xa hp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 2.4 um2; with XM9 the trip's sigma is about 8.5 mV at the line

@@ -105,6 +105,17 @@ than the half cycle at ss_cold. The precharge now follows the rising clock, when
 already track again, so its kick reaches the line through the closed switches instead of the hold
 capacitors alone.
 
+**Hold reset.** After the share each side holds the mean of one signal and one reference sample:
+after a held one the two signal capacitors sit within about 10 mV of each other, after a held zero
+about 320 mV apart at the ones' reference. When the switches close again at the rising edge, less
+than 0.3 ns before the far-end equalize ends, that difference goes back into lane 0 and moves the
+next bit's far-end swing by 16 to 19 mV at tt and half the load. Four small low-threshold PMOS,
+gated by oa and ob, short hp to hn and hrp to hrn once the latch has decided, so that all four
+capacitors return to the line at one mean whatever was held. oa and ob fall together only to about
+1.4 V before they part, well above the held nodes, so none of them conducts during the decision.
+Each held node carries two of their terminals and each of oa and ob two gates, so that the share
+keeps its weights.
+
 Equalize and sample pulses
 --------------------------
 
@@ -135,5 +146,7 @@ Cycle at 100 MHz, tt
      - eq rises at the near end, the ties close
    * - about 6.8 ns
      - eq rises at the far end and the sample pulse ends; the comparator's window stays open
+   * - after the decision
+     - the comparator's hold capacitors are shorted to one mean
    * - 10.0 ns
      - rising edge: the comparator's window closes and it precharges

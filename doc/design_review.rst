@@ -368,3 +368,9 @@ Findings on the running design
      - serious
      - Race's second stage levelled while off; three cycles a bit; code 0 in reset.
      - Row ``cal_code_error_power_up`` (``signoff/marnow_conditions.toml``).
+   * - D4
+     - At half the load a bit after the same bit swung 16 to 19 mV more at tt: the comparator's
+       hold capacitors gave a held zero back to the line.
+     - minor
+     - PMOS short the hold capacitors once the latch has decided.
+     - Rows ``swing_repeat_half_load``, ``cal_code_error_half_load_tt_ff_hot``.

@@ -633,3 +633,71 @@ from the drive that goes on after the trip, 1.2 ns there (row loop_delay, open);
 swing about 20 mV more than the ones on that steep a line is not traced. The calibration then
 ends at the top code, with 5 mV more swing than the sweep's best code. The row stays open in
 ``signoff/pending``.
+
+A bit after the same bit at half the line load
+----------------------------------------------
+At tt with half the line load, a bit that repeated the last one swung 16 to 19 mV more than one
+after the opposite bit, and the calibration ended at code 15 against the sweep's best 13 at tt
+and at ff_hot. The swing bench alternated its data and read one one and one zero, each after the
+opposite bit, and the trim sweep alternates too, so neither saw a repeated bit; the searches see
+nothing else. The swing bench now has ``repeat = 1``: from cycle 27 the data are 1 1 1 0 0 0 1 0
+1 0 0 1 and it reports each polarity's largest and smallest swing. Row ``swing_repeat_half_load``
+runs it at tt with half the load, and ``cal_code_error_half_load_tt_ff_hot`` runs the trim bench
+at tt and ff_hot with half the load (``signoff/marnow_conditions.toml``). Before the fix the first
+gave 360.9 mV for zeros after zeros (swing, scratch configuration, tt, half the load).
+
+Traced on a copy of the trim bench's sweep link at code 15 driving that pattern on every lane,
+with the drawn cells extracted (scratch, tt, half the load): ones after ones 342.5 mV, after zeros
+326.2 mV; zeros after ones 341.3 mV, after zeros 360.6 mV.
+
+- Not the race. With PMOS that pulled both stages' outputs to the supply while the race was off,
+  the spread stayed at 16 to 20 mV, and with the slope inputs tied to the middle tap during the
+  equalize as well; with a trickle eight times larger it was 10 to 16 mV. The race tripped about
+  35 ps earlier on a repeated one and 30 ps earlier on a repeated zero, so the repeated bit came
+  on a line that was already ahead.
+- The far end moved before the drive began. At the release of the far-end equalize, 0.75 ns
+  after the rising edge and before CON rose, lane 0's far end stood at -50 mV after a zero and at
+  +2 mV after a one. The calibration comparator's hold capacitors, after their share, hold (inp +
+  refn)/2 and (inn + refp)/2: after a one at the ones' reference the two signal capacitors sit
+  about 10 mV apart, after a zero about 320 mV apart. Their switches close at the rising edge,
+  less than 0.3 ns before the far-end equalize ends, so that charge went back into lane 0. The
+  comparator's own notes said that the shares left the signal capacitors within a few mV of
+  each other; that holds only after a one.
+- The levelling PMOS in the race's second stage did not cause it. It removed the race's own
+  memory, which had the opposite sign and hid part of the comparator's: with the fix below and
+  without that PMOS, repeated bits swung 9 to 15 mV less than the others.
+
+Fix: four low-threshold PMOS, gated by the StrongARM's outputs, short hp to hn and hrp to hrn
+once the latch has decided, so that the four capacitors go back to the line at one mean. On the
+probe the spread fell to 339.7 to 341.4 mV for ones and 341.2 to 342.2 mV for zeros. The layout
+took three tries (calcomp bench at tt, extracted):
+
+1. Two devices on the signal side only, at the PMOS row's right end, with the new wires into hp
+   and hn: 2.3 fF more on the signal capacitors than on the reference ones weighted the share, the
+   ones' trip fell from 303.1 to 290.5 mV and the zeros sweep found no trip.
+2. Four devices, two on each side: 311.4 and 302.3 mV. hp's drop ran 1.2 um from xb's riser and
+   took 0.4 fF from it, and the reference pair's drops stood side by side.
+3. The drops 2 um clear of xb's riser and alternating between the sides, and the gates on tracks
+   of their own at the top of the gate channel: 306.0 and 300.2 mV at tt, 309.4 and 296.2 mV at
+   ff_hot, 302.0 and 302.5 mV at ss_cold, against 303.1 and 303.6, 306.3 and 302.3, 299.2 and
+   306.5 mV before. hp still takes about 0.3 fF more from xb than hn from xa; the 3 to 6 mV that
+   remain between the two searches' trips are not traced further. This is the design now.
+
+With the fix, the swing with repeated bits at tt and half the load is 337.5 to 341.4 mV (swing,
+scratch configuration), but the calibration still ends at code 15 against the sweep's best 13 at
+tt and at ff_hot with half the load. That is a different cause: from code 9 up the sixteen codes
+no longer move the swing at half the load, codes 9 to 15 lie within 2 to 3 mV of each other, and
+code 13 reads 1 to 2 mV below codes 14 and 15, so the sweep's best falls on it while every search
+decision reads high and the searches run to 15 (tt: 337.2 mV at code 13 against 339.1 mV at 15;
+ff_hot: 390.5 against 390.6 mV). The line's first rise at half the load passes these thresholds
+before the race can trip. Attempts, each on the trim bench at tt and ff_hot with half the load,
+scratch, extracted cells with the change written into the netlists:
+
+1. The hold reset above: best 13, calibrated 15 at both corners.
+2. Race tails half as wide again (both stages, both races), for a faster race: the swing at code
+   15 fell to 311 mV at tt and 349 mV at ff_hot, but codes 9 to 15 still lay within 3 mV and
+   the calibration ended at 15 against 13 at both.
+3. Slope resistors 4 um instead of 3, in the detector and the copies on lanes 1 to 3: 15 against
+   13 at both, codes 9 to 15 within 4 mV.
+
+The row stays open in ``signoff/pending``; the codes at stake move the swing by about 2 mV.

@@ -1397,6 +1397,18 @@ proc draw_calcomp_front {} {
     transistor XM15 p $p 0.42 0.15 [expr {$middle - 4.1}] {xa smp vdd}
     transistor XM16 p $p 0.42 0.15 [expr {$middle + 4.1}] {vdd smp xb}
 
+    # Hold reset at the PMOS row's right end: XMr1 and XMr2 on the signal side, XMr3 and XMr4 on
+    # the reference side, so that each held node carries two of their terminals and the share
+    # keeps its weights. Their sides take tracks of their own (hpr, hnr, hrpr, hrnr) in the PMOS
+    # channel and drop on met3 to the held nodes' gate tracks after the cell is built. Their gates
+    # take oa and ob from the latch's risers on two tracks of their own (oar, obr) at the top of
+    # the gate channel, far from inp: oa's own track, run on to here, took 0.7 fF from inp and
+    # moved the trip by about 5 mV.
+    transistor XMr1 p $pl 0.84 0.35 [expr {$middle + 5.8}] {hpr oar hnr}
+    transistor XMr2 p $pl 0.84 0.35 [expr {$middle + 7.0}] {hnr obr hpr}
+    transistor XMr3 p $pl 0.84 0.35 [expr {$middle + 8.2}] {hrpr oar hrnr}
+    transistor XMr4 p $pl 0.84 0.35 [expr {$middle + 9.4}] {hrnr obr hrpr}
+
     # Tracks. In the gate channel the held nodes lie in pairs that are shared with each other,
     # hp and hrn, then hrp and hn, between inputs that stand still while they hold: inn, refn
     # and inp. oa and ob lie on either side of smp, so that its edge reaches both alike. In the
@@ -1409,11 +1421,11 @@ proc draw_calcomp_front {} {
         track $net n $index
     }
     foreach {net index} {tgate 0 inn 1 hp 2 hrn 3 refn 4 hrp 5 hn 6 inp 7 trk 8 trkb 9 smp 10
-                         oa 9 ob 11} {
+                         oa 9 ob 11 oar 12 obr 13} {
         track $net g $index
     }
     foreach {net index} {trkb 0 inp 0 hp 0 hrn 0 refn 0 refp 0 hrp 0 hn 0 inn 0
-                         xa 0 oa 0 ob 0 xb 0 sa 2 sb 4} {
+                         xa 0 oa 0 ob 0 xb 0 sa 2 sb 4 hpr 1 hnr 3 hrpr 0 hrnr 5} {
         track $net p $index
     }
     foreach {net x} {trkb 0.45 inp 1.65 hp 2.75 hrn 3.85 refn 4.95 refp 5.65 hrp 6.75 hn 7.85
@@ -1431,7 +1443,7 @@ proc draw_calcomp_front {} {
     set right [expr {2 * $middle - 11.825 + 0.6}]
     foreach net {inn hp hrn refn hrp hn inp} {
         reach $net g 1.65
-        reach $net g [expr {$middle + 8.15}]
+        reach $net g [expr {$middle + 8.85}]
     }
     foreach net {xa xb} {
         reach $net n [expr {$middle - 8.33}]
@@ -1443,9 +1455,36 @@ proc draw_calcomp_front {} {
     }
     reach tgate g -0.4
     reach smp g -1.8
+    # The drops stand 2 um clear of xb's riser, which moved the trip by some 10 mV from 1.2 um
+    # when it ran beside hp's drop, and alternate signal and reference sides, so that the only
+    # neighbours of a drop are nodes that the share joins to it or the other side's other kind.
+    set drops [list hp hpr [expr {$middle + 6.7}] hrp hrpr [expr {$middle + 7.4}] \
+        hn hnr [expr {$middle + 8.15}] hrn hrnr [expr {$middle + 8.85}]]
+    foreach {net side x} $drops {
+        reach $side p $x
+    }
+    set gate_end [expr {$middle + 10.2}]
+    foreach net {oar obr} {
+        reach $net g [expr {$middle - 1.35}]
+        reach $net g $gate_end
+    }
 
     build_cell calcomp_front
     set vdd_y $geometry(vdd_rail)
+
+    # the hold reset's sides down on met3 to the held nodes' gate tracks, hn's under its capacitor
+    # drop
+    foreach {net side x} $drops {
+        set top [track_y p $net_track($side,p)]
+        set bottom [track_y g $net_track($net,g)]
+        via2 $x $top
+        via2 $x $bottom
+        rect metal3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $top
+    }
+    # oar and obr onto the latch's risers
+    foreach {net gate x} [list oa oar [expr {$middle - 1.35}] ob obr [expr {$middle + 1.35}]] {
+        via2 $x [track_y g $net_track($gate,g)]
+    }
 
     # XMtp's drain up on met3 into the PMOS row and on met1 to the vdd rail, which keeps met3
     # clear of the capacitors

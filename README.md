@@ -162,7 +162,10 @@ reference through transmission gates while the receive clock is high. At the fal
 switches open and each signal capacitor is shorted to the opposite reference capacitor, so that
 each side of a four-input StrongARM holds the mean of one signal and one reference sample. The
 decision is then balanced near mid-supply, the line's common mode cancels, and receiver 0's
-decision cannot disturb the reading. The StrongARM's tail stays on from the sample pulse to the
+decision cannot disturb the reading. Once the StrongARM has decided, PMOS gated by its outputs
+short the signal capacitors together and the reference capacitors together, so that what was
+held goes back into the line at one mean when tracking starts again, and a bit swings alike after
+a one or a zero. The StrongARM's tail stays on from the sample pulse to the
 next rising clock (a NOR latch at the receive macro), so the far-end equalize may start while it
 decides. An SR latch holds dec for the logic, which reads it over the 2 mm ret wire at a rising
 edge, one and a half cycles after the first sample of a trial code and half a cycle after the
