@@ -39,8 +39,7 @@ XMq2 hn trkb hrp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd
 * a kick worth 16 to 19 mV of the next bit's far-end swing at tt and half the load. oa and ob fall
 * together to about 1.4 V at tt before they part, well above the held nodes, so no device conducts
 * before the latch has decided. Each held node carries two terminals and each of oa and ob two
-* gates, so that the share keeps its weights and the latch its balance; a reset on the signal
-* side alone moved the trip from 303 to 291 mV.
+* gates, so that the share keeps its weights and the latch its balance.
 XMr1 hp oa hn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low vt: the held nodes sit near 0.8 V at ss_cold
 XMr2 hn ob hp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMr1
 XMr3 hrp oa hrn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XMr1

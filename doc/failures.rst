@@ -119,7 +119,9 @@ With the trim bench at ss, 1.62 V and 105 C added as a configuration of its own,
 20d81b8 took 128 CPU-minutes. The run on e022aa4 took 414 CPU-minutes, an upper bound since other
 simulations ran beside it for half of it: the trim bench from power-up holds reset for 2 us of
 the whole link and its sweep copy, about 55 minutes a run at tt and at ss_cold, and the
-three-cycle bits added nine cycles to every bench that calibrates. This is not mended.
+three-cycle bits added nine cycles to every bench that calibrates. The run on 0c59c45, with
+nothing beside it and two more trim runs and a swing run at half the load, took 383 CPU-minutes
+and 82 minutes on 8 cores. This is not mended.
 
 Open: load dependence of the calibrated swing
 ---------------------------------------------
@@ -676,17 +678,20 @@ took three tries (calcomp bench at tt, extracted):
    and hn: 2.3 fF more on the signal capacitors than on the reference ones weighted the share, the
    ones' trip fell from 303.1 to 290.5 mV and the zeros sweep found no trip.
 2. Four devices, two on each side: 311.4 and 302.3 mV. hp's drop ran 1.2 um from xb's riser and
-   took 0.4 fF from it, and the reference pair's drops stood side by side.
-3. The drops 2 um clear of xb's riser and alternating between the sides, and the gates on tracks
-   of their own at the top of the gate channel: 306.0 and 300.2 mV at tt, 309.4 and 296.2 mV at
+   hp took 0.58 fF from xb against 0.14 fF from hn to xa, and the reference pair's drops stood
+   side by side. Moving the gates alone onto tracks of their own at the top of the gate channel,
+   away from inp, changed nothing (312.1 and 303.2 mV).
+3. As 2 with those gate tracks, the drops 2 um clear of xb's riser and alternating between the
+   sides: 306.0 and 300.2 mV at tt, 309.4 and 296.2 mV at
    ff_hot, 302.0 and 302.5 mV at ss_cold, against 303.1 and 303.6, 306.3 and 302.3, 299.2 and
-   306.5 mV before. hp still takes about 0.3 fF more from xb than hn from xa; the 3 to 6 mV that
-   remain between the two searches' trips are not traced further. This is the design now.
+   306.5 mV before. hp still takes about 0.3 fF more from xb than hn from xa (0.40
+   against 0.14 fF), and the ones' trip sits about 3 mV higher and the zeros' 3 to 6 mV lower
+   than before; this is not traced further. This is the design now.
 
 With the fix, the swing with repeated bits at tt and half the load is 337.5 to 341.4 mV (swing,
-scratch configuration), but the calibration still ends at code 15 against the sweep's best 13 at
+scratch configuration, and the same in the sign-off run on 0c59c45), but the calibration still ends at code 15 against the sweep's best 13 at
 tt and at ff_hot with half the load. That is a different cause: from code 9 up the sixteen codes
-no longer move the swing at half the load, codes 9 to 15 lie within 2 to 3 mV of each other, and
+hardly move the swing at half the load, codes 11 to 15 lie within 2 to 4 mV of each other, and
 code 13 reads 1 to 2 mV below codes 14 and 15, so the sweep's best falls on it while every search
 decision reads high and the searches run to 15 (tt: 337.2 mV at code 13 against 339.1 mV at 15;
 ff_hot: 390.5 against 390.6 mV). The line's first rise at half the load passes these thresholds
@@ -695,9 +700,9 @@ scratch, extracted cells with the change written into the netlists:
 
 1. The hold reset above: best 13, calibrated 15 at both corners.
 2. Race tails half as wide again (both stages, both races), for a faster race: the swing at code
-   15 fell to 311 mV at tt and 349 mV at ff_hot, but codes 9 to 15 still lay within 3 mV and
+   15 fell to 311 mV at tt and 349 mV at ff_hot, but codes 9 to 15 still lay within 5 mV and
    the calibration ended at 15 against 13 at both.
 3. Slope resistors 4 um instead of 3, in the detector and the copies on lanes 1 to 3: 15 against
-   13 at both, codes 9 to 15 within 4 mV.
+   13 at both, codes 9 to 15 within 5 mV.
 
 The row stays open in ``signoff/pending``; the codes at stake move the swing by about 2 mV.

@@ -1402,8 +1402,8 @@ proc draw_calcomp_front {} {
     # keeps its weights. Their sides take tracks of their own (hpr, hnr, hrpr, hrnr) in the PMOS
     # channel and drop on met3 to the held nodes' gate tracks after the cell is built. Their gates
     # take oa and ob from the latch's risers on two tracks of their own (oar, obr) at the top of
-    # the gate channel, far from inp: oa's own track, run on to here, took 0.7 fF from inp and
-    # moved the trip by about 5 mV.
+    # the gate channel, equal in length and away from inp, which oa's own track would pass at two
+    # pitches.
     transistor XMr1 p $pl 0.84 0.35 [expr {$middle + 5.8}] {hpr oar hnr}
     transistor XMr2 p $pl 0.84 0.35 [expr {$middle + 7.0}] {hnr obr hpr}
     transistor XMr3 p $pl 0.84 0.35 [expr {$middle + 8.2}] {hrpr oar hrnr}
@@ -1455,9 +1455,9 @@ proc draw_calcomp_front {} {
     }
     reach tgate g -0.4
     reach smp g -1.8
-    # The drops stand 2 um clear of xb's riser, which moved the trip by some 10 mV from 1.2 um
-    # when it ran beside hp's drop, and alternate signal and reference sides, so that the only
-    # neighbours of a drop are nodes that the share joins to it or the other side's other kind.
+    # The drops stand 2 um clear of xb's riser, whose swing at the decision would reach hp's drop
+    # alone, and alternate signal and reference sides, so that the only neighbours of a drop are
+    # nodes that the share joins to it or the other side's other kind.
     set drops [list hp hpr [expr {$middle + 6.7}] hrp hrpr [expr {$middle + 7.4}] \
         hn hnr [expr {$middle + 8.15}] hrn hrnr [expr {$middle + 8.85}]]
     foreach {net side x} $drops {

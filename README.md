@@ -24,7 +24,7 @@ detector's load than lane 0 and swing more.
 
 Every figure below is from transistor-level simulation with the drawn driver, detector, control
 generator, receivers and calibration comparator as their extracted netlists (capacitance only) and
-every other block as its schematic, from the sign-off run of 2026-12-25 on commit e022aa4, recorded
+every other block as its schematic, from the sign-off run of 2026-12-25 on commit 0c59c45, recorded
 in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone). signoff's table marks
 these rows "on the schematic" because the benches also hold cells that are not drawn. What is not
 met stands in `signoff/pending` with its best figure.
@@ -33,38 +33,41 @@ met stands in `signoff/pending` with its best figure.
 |---|---|---|---|---|---|
 | PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
 | PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 342 / 309 / 304 | 328 / 295 / 209 | 393 / 324 / 312 | missed at ss_cold 2x, ff_hot 0.5x |
-| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 277 to 379 | | | missed |
-| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 297, 309 | | | met (tt) |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 339 / 297 / 302 | 325 / 289 / 211 | 391 / 324 / 306 | missed at ss_cold 2x, ff_hot 0.5x |
+| Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 275 to 378 | | | missed |
+| Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 307, 304 | | | met (tt) |
 | Calibration cycles from reset | at most 40 | 25 | 25 | 25 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 1 | 0 | 0 | met |
-| Victim swing change, even against odd neighbours | at most 20 % | 9.1 % | 6.3 % | 5.1 % | met |
+| Calibrated code against the sweep's best | at most 1 LSB | 0 | 1 | 0 | met |
+| Victim swing change, even against odd neighbours | at most 20 % | 2.3 % | 4.5 % | 0.9 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
-| Power with the mid-supply source | at most 400 uW | 748 | | | missed |
-| Comparator trip, ones and zeros searches | 290 to 310 mV | 303.1, 303.6 | 299.2, 306.5 | 306.3, 302.3 | met |
-| Comparator trip move for 35 mV of common mode | at most 5 mV | 0.36 | 0.99 | 0.29 | met |
-| Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.1 | | | met |
-| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.13 | 3.1 | 0.012 | met |
+| Power with the mid-supply source | at most 400 uW | 740 | | | missed |
+| Comparator trip, ones and zeros searches | 290 to 310 mV | 306.0, 300.2 | 302.0, 302.5 | 309.4, 296.2 | met |
+| Comparator trip move for 35 mV of common mode | at most 5 mV | 0.40 | 1.00 | 0.08 | met |
+| Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.0 | | | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.14 | 3.1 | 0.011 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
 | Detector race offset sigma, ones and zeros | at most 5 mV | 19.3, 21.8 | | | missed |
 | Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.47 | 1.25 | 0.57 | missed |
 | PRBS words at 200 MHz (stretch) | 64 | 64 | 12 | 64 | stretch, missed at ss_cold |
-| Energy per bit against a full-swing inverter (stretch) | under 30 % | 226 % | | | stretch, missed |
+| Energy per bit against a full-swing inverter (stretch) | under 30 % | 223 % | | | stretch, missed |
 
 Rows of `signoff/marnow_conditions.toml`, at crossings of the specification's ranges and
 conditions that the corner rows do not reach (same run):
 
 | Figure | Specification | Condition | Result | Status |
 |---|---|---|---|---|
-| Calibrated code against the sweep's best, nominal load | at most 1 LSB | ss at 1.62 V and 105 C | code 0 against 0 (303 mV at code 0) | met |
-| Calibrated code against the sweep's best after a power-up with the clocks running, rst_n 2 us after the supply | at most 1 LSB | tt | code 10 against 11 | met |
+| Calibrated code against the sweep's best, nominal load | at most 1 LSB | ss at 1.62 V and 105 C | code 0 against 0 (301 mV at code 0) | met |
+| Calibrated code against the sweep's best after a power-up with the clocks running, rst_n 2 us after the supply | at most 1 LSB | tt | code 9 against 10 | met |
 | the same | at most 1 LSB | ss_cold | code 4 against 5 | met |
-| Lane 0 far-end swing after calibration, nominal load | 240 to 360 mV | ff at 1.98 V and -40 C | 348 mV (code 15; 349 mV at code 15 in the sweep, 468 mV at code 0) | met |
+| Lane 0 far-end swing after calibration, nominal load | 240 to 360 mV | ff at 1.98 V and -40 C | 342 mV (code 15; 341 mV at code 15 in the sweep, 467 mV at code 0) | met |
 | Calibrated code against the sweep's best, nominal load | at most 1 LSB | ff at 1.98 V and -40 C | code 15 against 15 | met |
-| Calibrated code against the sweep's best, half the line load | at most 1 LSB | ss_cold | code 15 against 11 (4 LSB): from code 9 up the zeros swing 322 to 328 mV whatever the code | missed |
+| Calibrated code against the sweep's best, half the line load | at most 1 LSB | ss_cold | code 15 against 11 (4 LSB): from code 9 up the zeros swing 320 to 325 mV whatever the code | missed |
+| the same | at most 1 LSB | tt | code 15 against 13 (2 LSB): codes 11 to 15 lie within 3 mV, code 13 lowest | missed |
+| the same | at most 1 LSB | ff_hot | code 15 against 13 (2 LSB): codes 11 to 15 lie within 4 mV, code 13 lowest | missed |
+| Lane 0 far-end swing after calibration, every bit of 1 1 1 0 0 0 1 0 1 0 0 1, half the line load | 240 to 360 mV | tt | ones 337 to 340 mV, zeros 339 to 341 mV (code 15) | met |
 
-The power row splits as detector 197, drivers 142, receivers 88, sample pulse 61, comparator 51,
-transmit equalize pulse 68, clock buffers 78, mid-supply 28 and control 34 uW. Each drawn cell
+The power row splits as detector 196, drivers 141, receivers 88, sample pulse 61, comparator 43,
+transmit equalize pulse 68, clock buffers 78, mid-supply 30 and control 35 uW. Each drawn cell
 also passes DRC, LVS and a row of its own on its extracted netlist (signoff/marnow_core.toml, same
 run). The drawn comparator decides in a window of its own that lasts until the rising clock,
 because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse
@@ -72,8 +75,12 @@ because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' s
 configuration of 2026-12-24, in doc/failures.rst); near its trip it needs longer still, which is
 why the logic reads each decision one edge later. The drawn detector's race is slower than its
 schematic, and PMOS that level its two stages while it is off keep the sixteen codes spread over
-86 to 121 mV of far-end swing at the three corners (trim, same sign-off run), but the first
-stage's short raised the race offset, and the swing rows are open (doc/failures.rst). The
+93 mV of far-end swing at tt and 69 mV at ss_cold once the detector's taps have settled (trim
+after a power-up, which sweeps from the release, same sign-off run). The trim bench's sweeps at
+the three corners hold code 0 within the first 150 ns after the clocks start, while the taps are
+still settling, and read wider spans, 114, 89 and 117 mV at tt, ss_cold and ff_hot (same run);
+the settled span at ff_hot, which no run gives, is narrower than that. The first stage's short
+raised the race offset, and the swing rows are open (doc/failures.rst). The
 drivers' series resistors let the slow, hot end reach code 0's trip before the falling edge, and
 3 um slope resistors in the detector hold the strong end within the swing limit
 (doc/failures.rst).
