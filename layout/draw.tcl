@@ -1434,7 +1434,8 @@ proc draw_calcomp_front {} {
     }
 
     # latch risers midway between gate wires
-    foreach {net offset} {xa -4.7 sa -2.6 oa -1.35 ob 1.35 sb 2.6 xb 4.7} {
+    set latch_risers {xa -4.7 sa -2.6 oa -1.35 ob 1.35 sb 2.6 xb 4.7}
+    foreach {net offset} $latch_risers {
         riser_at $net [expr {$middle + $offset}]
     }
 
@@ -1465,7 +1466,7 @@ proc draw_calcomp_front {} {
     }
     set gate_end [expr {$middle + 10.2}]
     foreach net {oar obr} {
-        reach $net g [expr {$middle - 1.35}]
+        reach $net g [expr {$middle + [dict get $latch_risers oa]}]
         reach $net g $gate_end
     }
 
@@ -1482,8 +1483,8 @@ proc draw_calcomp_front {} {
         rect metal3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $top
     }
     # oar and obr onto the latch's risers
-    foreach {net gate x} [list oa oar [expr {$middle - 1.35}] ob obr [expr {$middle + 1.35}]] {
-        via2 $x [track_y g $net_track($gate,g)]
+    foreach {net gate} {oa oar ob obr} {
+        via2 [expr {$middle + [dict get $latch_risers $net]}] [track_y g $net_track($gate,g)]
     }
 
     # XMtp's drain up on met3 into the PMOS row and on met1 to the vdd rail, which keeps met3
