@@ -37,12 +37,14 @@ test:
 	python3 -m pytest -q tests
 
 # everything CI runs: build, tests, sign-off of every configuration, the trim figures of
-# signoff/marnow_conditions.toml (calibrated and best code, swing at codes 0 and 15), its swing at
+# signoff/marnow_conditions.toml (calibrated and best code, swing at codes 0 and 15; the sweep on
+# settled taps where sweep_delay is given), its swing at
 # the strong end and its swing with repeated bits at half the load, open items
 CONDITIONS := build/signoff/marnow_conditions/spec
 check: cosim layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@for run in ss_hot tt_power_up_1 ss_cold_power_up_1 ff_cold ss_cold_cline_0.5 tt_cline_0.5 ff_hot_cline_0.5; do \
+	@for run in ss_hot tt_power_up_1 ss_cold_power_up_1 tt_sweep_delay_16 ss_cold_sweep_delay_16 \
+	    ff_hot_sweep_delay_16 ff_cold ss_cold_cline_0.5 tt_cline_0.5 ff_hot_cline_0.5; do \
 	  echo "trim bench, $$run (signoff/marnow_conditions.toml):"; cat $(CONDITIONS)/trim/$$run/post.log || exit 1; done
 	@echo "swing bench, ff_cold (signoff/marnow_conditions.toml):"
 	@grep -E '^(cal_code|swing_one_mv|swing_zero_mv) ' $(CONDITIONS)/swing/ff_cold/run.log

@@ -1,12 +1,14 @@
 * Marnow trim bench: a 16-code sweep on both polarities beside a calibrating link
 * With power_up = 1 (see fixture.spice) both links power up from zero with their clocks running,
 * the calibrating link is released from reset 2 us after the supply, and the sweep starts then too.
+* With sweep_delay = N (even) the sweep's codes start N cycles later, while its pattern alternates
+* from the release, so that the sweep reads the codes on settled detector taps.
 .include ../circuits/link.spice
 
-.param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0
+.param vmid=0.9 wire_r=1 wire_c=1 cline=1 tclk_ns=10 skew_ns=0 sweep_delay=0
 .param T={tclk_ns*1n}
 .include fixture.spice
-.param shift={release-T} tstop={34.2*T+shift}
+.param shift={release-T} kshift={shift+sweep_delay*T} tstop={34.2*T+kshift}
 
 * the calibrating link holds its data low; the logic selects the pattern anyway
 vdat0 dsrc0 0 0
@@ -15,13 +17,14 @@ vdat2 dsrc2 0 0
 vdat3 dsrc3 0 0
 
 * Sweep copy: the same transmit core, bus and receive macro, with the code and pattern driven
-* from the bench. Code k holds for cycles 2k+2 (ones) and 2k+3 (zeros) after the release; each
-* input moves a quarter cycle after a rising edge, as the logic's outputs would.
+* from the bench. Code k holds for cycles 2k+2 (ones) and 2k+3 (zeros) after the release and
+* sweep_delay cycles more; each input moves a quarter cycle after a rising edge, as the logic's
+* outputs would.
 vspat spat0 0 pulse(0 {vdd} {1.75*T+shift} 100p 100p {T-100p} {2*T})
-vsk0 sk00 0 pulse(0 {vdd} {3.75*T+shift} 100p 100p {2*T-100p} {4*T})
-vsk1 sk10 0 pulse(0 {vdd} {5.75*T+shift} 100p 100p {4*T-100p} {8*T})
-vsk2 sk20 0 pulse(0 {vdd} {9.75*T+shift} 100p 100p {8*T-100p} {16*T})
-vsk3 sk30 0 pulse(0 {vdd} {17.75*T+shift} 100p 100p {16*T-100p} {32*T})
+vsk0 sk00 0 pulse(0 {vdd} {3.75*T+kshift} 100p 100p {2*T-100p} {4*T})
+vsk1 sk10 0 pulse(0 {vdd} {5.75*T+kshift} 100p 100p {4*T-100p} {8*T})
+vsk2 sk20 0 pulse(0 {vdd} {9.75*T+kshift} 100p 100p {8*T-100p} {16*T})
+vsk3 sk30 0 pulse(0 {vdd} {17.75*T+kshift} 100p 100p {16*T-100p} {32*T})
 xspat spat0 0 0 vddb vddb spat sky130_fd_sc_hd__buf_2
 xsk0 sk00 0 0 vddb vddb sk0 sky130_fd_sc_hd__buf_2
 xsk1 sk10 0 0 vddb vddb sk1 sky130_fd_sc_hd__buf_2

@@ -98,10 +98,14 @@ rest of the low half. Once the switches are open the comparator needs nothing of
 far-end equalize may start under it. Drawn and extracted, it decides in up to 2.2 ns at ss_cold,
 and the sample pulse lasts 1.95 ns there (it starts about 0.2 ns after the falling edge and ends
 with the delay at 2.2 ns). The window ends 5 ns after the falling edge at 100 MHz. The decision
-passes to an SR latch that holds dec through the precharge, and the logic reads it at the rising
-edge of the transmit clock that ends a trial code's second cycle, half a cycle after the second
-sample and one and a half after the first, because near its trip the comparator can take longer
-than the half cycle at ss_cold. The precharge now follows the rising clock, when the switches
+passes to an SR latch that holds dec through the precharge. The logic acts on the falling edge of
+the transmit clock and reads dec at the falling edge that ends a trial code's third cycle, one
+cycle after the second sample and half a cycle after that sample's window has closed, so the
+decision it reads is the second sample's, or the first's when the second did not resolve in its
+window. Near its trip the comparator uses nearly the whole window at ss_cold (it decided 4.8 ns
+after the falling edge with about 1 mV between its held sides, trim at ss_cold, scratch configuration of
+2026-12-26), so its decision can reach the logic after the following rising edge, while the
+third sample, taken at the read, cannot reach it before. The precharge now follows the rising clock, when the switches
 already track again, so its kick reaches the line through the closed switches instead of the hold
 capacitors alone.
 
@@ -141,7 +145,9 @@ Cycle at 100 MHz, tt
    * - about 1.0 to 2.5 ns
      - the race trips, CON falls, the lines float
    * - 5.0 ns
-     - falling edge: the comparator's switches open, receivers and comparator fire
+     - falling edge: the comparator's switches open, receivers and comparator fire; at the end
+       of a trial code's third cycle the logic reads dec and sets the next code, which the
+       detector's code latches pass at once
    * - about 6.3 ns
      - eq rises at the near end, the ties close
    * - about 6.8 ns

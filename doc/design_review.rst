@@ -58,8 +58,8 @@ Serious findings
    * - R6
      - A comparator without a latch is read on the edge that resets it.
      - serious
-     - calcomp holds dec in an SR latch until the next decision; the logic reads it half a
-       cycle after it is set.
+     - calcomp holds dec in an SR latch until the next decision; the logic reads it at a
+       falling edge, a cycle after its sample.
      - ``make skew``: the trim bench at -0.5 and +0.5 ns of receive-clock skew, recorded in
        ``doc/runs/skew.md``.
    * - R7
@@ -374,3 +374,9 @@ Findings on the running design
      - minor
      - PMOS short the hold capacitors once the latch has decided.
      - Rows ``swing_repeat_half_load``, ``cal_code_error_half_load_tt_ff_hot``.
+   * - D5
+     - At ss_cold, released soon after the clocks start, the logic read late or stale decisions
+       and calibrated 2 codes from the settled sweep's best.
+     - minor
+     - The logic reads at the falling edge, a cycle after the second sample.
+     - Row ``cal_code_error_settled_sweep``.

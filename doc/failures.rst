@@ -706,3 +706,40 @@ scratch, extracted cells with the change written into the netlists:
    13 at both, codes 9 to 15 within 5 mV.
 
 The row stays open in ``signoff/pending``; the codes at stake move the swing by about 2 mV.
+
+A calibration released soon after the clocks start
+--------------------------------------------------
+
+At ss_cold with nominal load a calibration released one cycle after the clocks start ended at
+code 7, against code 5, the best of a sweep on settled detector taps (trim with the sweep's codes
+16 cycles later, scratch configuration of 2026-12-26). The trim bench's own sweep runs beside the
+calibration within the first 150 ns, where the sign-off run on 0c59c45 put the best at 6, so its
+row passed.
+
+Cause: the logic read each bit at the rising edge that ended the trial code's second cycle. Near
+its trip the drawn comparator at ss_cold decides late in its window (4.8 ns after the falling edge
+with about 1 mV between its held sides), so the second sample's decision reached the logic up to
+1.2 ns after that edge, and the logic took the first sample's decision or, when that one had not
+resolved in its window, the previous trial code's. The first trial, code 8, kept its bit on its
+first sample, 320.7 mV, taken while the detector's taps were still settling (their difference fell
+from 175 to 166.5 mV over the first 100 ns); its second sample, 308.8 mV, went against it too late.
+
+Attempts, trim at ss_cold with the settled sweep, extracted cells, scratch:
+
+1. The logic on the falling edge, reading a cycle after the second sample, with the first trial
+   code set at the first falling edge after the release: the first trial moved a cycle earlier,
+   its first two samples read 327.1 and 312.8 mV, and the comparator found both above its trip
+   (the second at the end of its window), so the ones search kept code 8. Code 7 against 5.
+2. The tap divider's resistors a quarter as long (written into the extracted netlist, with the
+   rising-edge logic and with the logic of 1): the taps settle within a few cycles and the
+   calibration ended at 8 against 7 at ss_cold (12 against 13 at tt, 15 against 15 at ff_hot).
+   But the divider then leaves the taps nearer their unloaded values, and every code's settled
+   swing rose, by 4 to 13 mV at ss_cold, 10 to 25 mV at tt and 17 to 40 mV at ff_hot (code 15 at
+   ff_hot 341 against 323 mV). That would move every calibrated swing and the strong end towards
+   or past the limit; it was not run there, and it was left out as more than the fault calls for.
+3. As 1, but the first falling edge after the release only arms the logic and the second sets
+   code 8, so that each trial code is driven in the same cycles as before: code 6 against 5 at
+   ss_cold, 10 against 10 at tt and 15 against 15 at ff_hot; at ss_cold with half the load 15
+   against 11, as before. Each read took a decision that had reached the logic at least 3 ns
+   earlier (ss_cold), and ret moved next at least 1.9 ns after a read (ff_hot). This is the
+   design now.

@@ -2,15 +2,20 @@
 // selected on every lane and two four-bit successive-approximation searches run
 // from code 8, the first with lane 0 driving ones and the second with zeros and
 // the reference swapped, so that the comparator's decision is read inverted.
-// Each bit takes three cycles: a trial code reaches the drive at the next
-// rising edge and is driven for two cycles, and the decision is read at the
-// edge after the second. The comparator decides on each of the two; at slow
-// corners a decision may reach the logic only after the edge that follows its
-// sample, so the logic reads it one edge later, when either decision is the
-// trial code's. The final code is the mean of the two results, rounded up.
+// The logic acts on the falling edge of its clock. A code set at a falling edge
+// passes the detector's code latches, which are transparent while the clock is
+// low, and is driven in the next three cycles. Each bit takes three cycles, and
+// the decision is read at the third falling edge: one cycle after the trial
+// code's second sample and half a cycle after that sample's window closed at
+// the rising edge, so a comparator slow to decide at ss_cold has still reported
+// it, and the third sample, taken at the same edge, cannot have. When the second
+// sample did not resolve in its window, the SR latch still holds the first's;
+// unless neither resolved, the decision read is the trial code's. The final code
+// is the mean of the two results, rounded up.
 // While rst_n is low the code is 0, so that every leg is switched in and none
-// of the detector's leg nodes floats at power-up; the first edge after reset
-// sets the first trial code.
+// of the detector's leg nodes floats at power-up. The first edge after reset
+// only arms the logic and the second sets the first trial code, so that the
+// first trial is driven from the second rising edge after the release.
 
 module sar (
   input  logic       clk,
@@ -26,6 +31,7 @@ module sar (
   logic [3:0] trial;
   logic [1:0] count;      // edges since the trial code was set; 3 until the first one is
   logic [3:0] ones_code;
+  logic       armed;      // the first edge after reset has passed
 
   logic       decision_due;
   logic       keep;
@@ -39,24 +45,31 @@ module sar (
   assign decided      = keep ? code : code & ~trial;
   assign sum          = {1'b0, ones_code} + {1'b0, decided} + 5'd1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code      <= 4'd0;
       trial     <= 4'b1000;
       count     <= 2'd3;
       ones_code <= 4'd0;
+      armed     <= 1'b0;
       sel       <= 1'b1;
       pat       <= 1'b1;
       swap      <= 1'b0;
       done      <= 1'b0;
     end else if (!done) begin
-      count <= (decision_due || count == 2'd3) ? 2'd0 : count + 2'd1;
-
-      // first trial code of the ones search
+      // first trial code of the ones search, at the second edge after reset
       if (count == 2'd3) begin
-        code <= trial;
+        if (armed) begin
+          code  <= trial;
+          count <= 2'd0;
+        end
+        armed <= 1'b1;
 
-      end else if (decision_due) begin
+      end else if (!decision_due) begin
+        count <= count + 2'd1;
+
+      end else begin
+        count <= 2'd0;
         if (trial != 4'b0001) begin
           trial <= trial >> 1;
           code  <= decided | (trial >> 1);

@@ -73,12 +73,12 @@ run). The drawn comparator decides in a window of its own that lasts until the r
 because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' sample pulse
 (calcomp at ss_cold with the comparator's layout key and the sample pulse alone, a scratch
 configuration of 2026-12-24, in doc/failures.rst); near its trip it needs longer still, which is
-why the logic reads each decision one edge later. The drawn detector's race is slower than its
-schematic, and PMOS that level its two stages while it is off keep the sixteen codes spread over
-93 mV of far-end swing at tt and 69 mV at ss_cold once the detector's taps have settled (trim
-after a power-up, which sweeps from the release, same sign-off run). The trim bench's sweeps at
-the three corners hold code 0 within the first 150 ns after the clocks start, while the taps are
-still settling, and read wider spans, 114, 89 and 117 mV at tt, ss_cold and ff_hot (same run);
+why the logic reads each decision a cycle after its sample, at a falling edge. The drawn
+detector's race is slower than its schematic, and PMOS that level its two stages while it is off
+keep the sixteen codes spread over 93 mV of far-end swing at tt and 69 mV at ss_cold once the
+detector's taps have settled (trim after a power-up, which sweeps from the release, same sign-off
+run). The trim bench's sweeps at the three corners hold code 0 within the first 150 ns after the
+clocks start, while the taps are still settling, and read wider spans, 114, 89 and 117 mV at tt, ss_cold and ff_hot (same run);
 the settled span at ff_hot, which no run gives, is narrower than that. The first stage's short
 raised the race offset, and the swing rows are open (doc/failures.rst). The
 drivers' series resistors let the slow, hot end reach code 0's trip before the falling edge, and
@@ -157,11 +157,15 @@ cycle before.
 
 **Calibration.** After reset the logic selects the pattern on every lane and runs two four-bit
 searches from code 8: first with lane 0 driving ones, then zeros with the reference swapped and
-the decision inverted. The final code is the mean of the two, rounded up. Each bit takes three
-cycles: the trial code is driven for two, and the decision is read at the edge after the second,
-so that a comparator slow to decide at ss_cold still reports the trial code. While rst_n is low
-the code is 0, so that no leg node floats at power-up, and the first edge after the release sets
-code 8; `done` rises at the 25th rising edge after reset. The logic is `logic/sar.sv`,
+the decision inverted. The final code is the mean of the two, rounded up. The logic acts on the
+falling edge of its clock. Each bit takes three cycles: the trial code is driven in all three,
+and the logic reads the decision at the falling edge that ends the third, one cycle after the
+trial code's second sample and half a cycle after that sample's window has closed. The decision
+it reads is then the second sample's, or the first's when the second did not resolve in its
+window, so a comparator slow to decide at ss_cold still reports the trial code. While rst_n is
+low the code is 0, so that no leg node floats at power-up; the first falling edge after the
+release arms the logic and the second sets code 8; `done` rises at the falling edge after the
+25th rising edge after reset. The logic is `logic/sar.sv`,
 cosimulated in ngspice through d_cosim and Verilator behind bridges and kit buffers.
 
 **Calibration comparator.** Four equal 40 fF hold capacitors track lane 0's far end and the
@@ -171,12 +175,15 @@ each side of a four-input StrongARM holds the mean of one signal and one referen
 decision is then balanced near mid-supply, the line's common mode cancels, and receiver 0's
 decision cannot disturb the reading. Once the StrongARM has decided, PMOS gated by its outputs
 short the signal capacitors together and the reference capacitors together, so that what was
-held goes back into the line at one mean when tracking starts again, and a bit swings alike after
-a one or a zero. The StrongARM's tail stays on from the sample pulse to the
-next rising clock (a NOR latch at the receive macro), so the far-end equalize may start while it
-decides. An SR latch holds dec for the logic, which reads it over the 2 mm ret wire at a rising
-edge, one and a half cycles after the first sample of a trial code and half a cycle after the
-second.
+held goes back into the line at one mean when tracking starts again. At tt with half the load a
+bit then swings alike after a one or a zero, within 4 mV (swing row with repeated bits, sign-off
+run on 0c59c45). At ss_cold with nominal load a bit after the same bit still swings 13 to 18 mV
+more than one after the opposite bit (310 to 313 mV at code 6 against 295 to 297 mV on the
+alternating sweep; trim at ss_cold with the sweep on settled taps, scratch configuration of
+2026-12-26); this is not traced, and the searches, which repeat one polarity, see it while the
+sweep does not. The StrongARM's tail stays on from the sample pulse to the next rising clock (a
+NOR latch at the receive macro), so the far-end equalize may start while it decides. An SR latch holds dec for the logic, which reads it over the 2 mm ret wire at a falling
+edge, two cycles after the first sample of a trial code and one after the second.
 
 **Skew.** The link is specified for up to 0.5 ns of skew either way between the two macros'
 clocks; the calibration runs at the same skew and absorbs it.
