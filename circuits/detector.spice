@@ -149,8 +149,9 @@ XMqbp eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XMbbn bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbbp bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* code latches, transparent while the clock is low, so a code that moves during the drive
-* waits for the next cycle; each leg is on while its code bit is low
+* code latches, transparent while the clock is low, so the code that the logic sets at the
+* falling edge reaches the legs before the next drive and holds through it; each leg is on while
+* its code bit is low
 XMa0n a0 clkb code0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMa0p a0 clk code0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMl0n leg0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

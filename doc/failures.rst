@@ -743,3 +743,10 @@ Attempts, trim at ss_cold with the settled sweep, extracted cells, scratch:
    against 11, as before. Each read took a decision that had reached the logic at least 3 ns
    earlier (ss_cold), and ret moved next at least 1.9 ns after a read (ff_hot). This is the
    design now.
+
+In the sign-off run on f0d6855 the row with the sweep on settled taps gives 6 against 5 at
+ss_cold, 10 against 10 at tt and 15 against 15 at ff_hot; the calibrations after a power-up end
+at 9 against 10 (tt) and 4 against 5 (ss_cold), as before, and every listed miss kept its figure:
+power 739.8 uW, the swing at ff_hot with half the load 391.2 mV and at ss_cold with twice the load
+211.3 mV (211.1 before), the swing under mismatch 275.3 to 378.2 mV, and the codes at half the
+load 4 LSB at ss_cold and 2 at tt and ff_hot.

@@ -24,7 +24,7 @@ detector's load than lane 0 and swing more.
 
 Every figure below is from transistor-level simulation with the drawn driver, detector, control
 generator, receivers and calibration comparator as their extracted netlists (capacitance only) and
-every other block as its schematic, from the sign-off run of 2026-12-25 on commit 0c59c45, recorded
+every other block as its schematic, from the sign-off run of 2026-12-26 on commit f0d6855, recorded
 in [doc/runs/signoff.md](doc/runs/signoff.md) (`.ci/run` on a clean clone). signoff's table marks
 these rows "on the schematic" because the benches also hold cells that are not drawn. What is not
 met stands in `signoff/pending` with its best figure.
@@ -33,18 +33,19 @@ met stands in `signoff/pending` with its best figure.
 |---|---|---|---|---|---|
 | PRBS words received, 64 words on all lanes, 100 MHz | 64 | 64 | 64 | 64 | met |
 | PRBS words, receive clock 0.5 ns early and late | 64 | 64, 64 | | | met (tt) |
-| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 339 / 297 / 302 | 325 / 289 / 211 | 391 / 324 / 306 | missed at ss_cold 2x, ff_hot 0.5x |
+| Lane 0 far-end swing after calibration, 0.5x / 1x / 2x load | 240 to 360 mV | 339 / 297 / 302 | 325 / 306 / 211 | 391 / 324 / 306 | missed at ss_cold 2x, ff_hot 0.5x |
 | Swing under 10 mismatch samples, nominal load | 240 to 360 mV | 275 to 378 | | | missed |
 | Swing, receive clock 0.5 ns early and late | 240 to 360 mV | 307, 304 | | | met (tt) |
 | Calibration cycles from reset | at most 40 | 25 | 25 | 25 | met |
-| Calibrated code against the sweep's best | at most 1 LSB | 0 | 1 | 0 | met |
-| Victim swing change, even against odd neighbours | at most 20 % | 2.3 % | 4.5 % | 0.9 % | met |
+| Calibrated code against the best of a sweep on settled taps, released one cycle after the clocks start (row of `signoff/marnow_conditions.toml`) | at most 1 LSB | 0 (10 against 10) | 1 (6 against 5) | 0 (15 against 15) | met |
+| the same against the trim bench's own sweep, within the first 150 ns | at most 1 LSB | 0 | 0 | 0 | met |
+| Victim swing change, even against odd neighbours | at most 20 % | 1.9 % | 1.2 % | 0.9 % | met |
 | Receiver offset sigma, 30 mismatch samples | at most 15 mV | 10.2 | | | met |
 | Power with the mid-supply source | at most 400 uW | 740 | | | missed |
 | Comparator trip, ones and zeros searches | 290 to 310 mV | 306.0, 300.2 | 302.0, 302.5 | 309.4, 296.2 | met |
 | Comparator trip move for 35 mV of common mode | at most 5 mV | 0.40 | 1.00 | 0.08 | met |
 | Comparator offset sigma, 30 mismatch samples | at most 10 mV | 9.0 | | | met |
-| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.14 | 3.1 | 0.011 | met |
+| Residual of the last bit at the next edge, worst load | at most 5 mV | 0.13 | 3.1 | 0.011 | met |
 | Start-up with every latch in either state, words | 11 | 11, 11 | | | met |
 | Detector race offset sigma, ones and zeros | at most 5 mV | 19.3, 21.8 | | | missed |
 | Crossing to CON | 0.15 ns at tt, 0.25 ns | 0.47 | 1.25 | 0.57 | missed |
@@ -75,13 +76,13 @@ because extracted it needs up to 2.2 ns at ss_cold, longer than the receivers' s
 configuration of 2026-12-24, in doc/failures.rst); near its trip it needs longer still, which is
 why the logic reads each decision a cycle after its sample, at a falling edge. The drawn
 detector's race is slower than its schematic, and PMOS that level its two stages while it is off
-keep the sixteen codes spread over 93 mV of far-end swing at tt and 69 mV at ss_cold once the
-detector's taps have settled (trim after a power-up, which sweeps from the release, same sign-off
-run). The trim bench's sweeps at the three corners hold code 0 within the first 150 ns after the
-clocks start, while the taps are still settling, and read wider spans, 114, 89 and 117 mV at tt, ss_cold and ff_hot (same run);
-the settled span at ff_hot, which no run gives, is narrower than that. The first stage's short
-raised the race offset, and the swing rows are open (doc/failures.rst). The
-drivers' series resistors let the slow, hot end reach code 0's trip before the falling edge, and
+keep the sixteen codes spread over 93 mV of far-end swing at tt, 69 to 70 mV at ss_cold and 89
+mV at ff_hot once the detector's taps have settled (trim after a power-up and trim with the
+sweep's codes 16 cycles after the release, same sign-off run). The trim bench's own sweeps at the
+three corners hold code 0 within the first 150 ns after the clocks start, while the taps are
+still settling, and read wider spans, 114, 89 and 117 mV at tt, ss_cold and ff_hot (same run).
+The first stage's short raised the race offset, and the swing rows are open (doc/failures.rst).
+The drivers' series resistors let the slow, hot end reach code 0's trip before the falling edge, and
 3 um slope resistors in the detector hold the strong end within the swing limit
 (doc/failures.rst).
 
@@ -177,7 +178,7 @@ decision cannot disturb the reading. Once the StrongARM has decided, PMOS gated 
 short the signal capacitors together and the reference capacitors together, so that what was
 held goes back into the line at one mean when tracking starts again. At tt with half the load a
 bit then swings alike after a one or a zero, within 4 mV (swing row with repeated bits, sign-off
-run on 0c59c45). At ss_cold with nominal load a bit after the same bit still swings 13 to 18 mV
+run on f0d6855). At ss_cold with nominal load a bit after the same bit still swings 13 to 18 mV
 more than one after the opposite bit (310 to 313 mV at code 6 against 295 to 297 mV on the
 alternating sweep; trim at ss_cold with the sweep on settled taps, scratch configuration of
 2026-12-26); this is not traced, and the searches, which repeat one polarity, see it while the
