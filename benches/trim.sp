@@ -18,8 +18,9 @@ vdat3 dsrc3 0 0
 
 * Sweep copy: the same transmit core, bus and receive macro, with the code and pattern driven
 * from the bench. Code k holds for cycles 2k+2 (ones) and 2k+3 (zeros) after the release and
-* sweep_delay cycles more; each input moves a quarter cycle after a rising edge, as the logic's
-* outputs would.
+* sweep_delay cycles more. Each input moves a quarter cycle after a rising edge and passes the
+* core's latches at the next falling edge, so it reaches the same cycle as the logic's outputs,
+* which move just after that falling edge.
 vspat spat0 0 pulse(0 {vdd} {1.75*T+shift} 100p 100p {T-100p} {2*T})
 vsk0 sk00 0 pulse(0 {vdd} {3.75*T+kshift} 100p 100p {2*T-100p} {4*T})
 vsk1 sk10 0 pulse(0 {vdd} {5.75*T+kshift} 100p 100p {4*T-100p} {8*T})

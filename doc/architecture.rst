@@ -99,15 +99,15 @@ far-end equalize may start under it. Drawn and extracted, it decides in up to 2.
 and the sample pulse lasts 1.95 ns there (it starts about 0.2 ns after the falling edge and ends
 with the delay at 2.2 ns). The window ends 5 ns after the falling edge at 100 MHz. The decision
 passes to an SR latch that holds dec through the precharge. The logic acts on the falling edge of
-the transmit clock and reads dec at the falling edge that ends a trial code's third cycle, one
-cycle after the second sample and half a cycle after that sample's window has closed, so the
-decision it reads is the second sample's, or the first's when the second did not resolve in its
-window. Near its trip the comparator uses nearly the whole window at ss_cold (it decided 4.8 ns
-after the falling edge with about 1 mV between its held sides, trim at ss_cold, scratch configuration of
-2026-12-26), so its decision can reach the logic after the following rising edge, while the
-third sample, taken at the read, cannot reach it before. The precharge now follows the rising clock, when the switches
-already track again, so its kick reaches the line through the closed switches instead of the hold
-capacitors alone.
+the transmit clock and reads dec at the third falling edge after the one that set a trial code,
+in the middle of the code's third cycle of drive, one cycle after its second sample and half a
+cycle after that sample's window has closed, so the decision it reads is the second sample's, or
+the first's when the second did not resolve in its window. Near its trip the comparator uses nearly the whole window at ss_cold (it decided 4.8 ns
+after the falling edge with about 1 mV between its held sides; trim at ss_cold, scratch
+configuration of 2026-12-26), so its decision can reach the logic after the following rising
+edge, while the third sample, taken at the read, cannot reach it before. The precharge now
+follows the rising clock, when the switches already track again, so its kick reaches the line
+through the closed switches instead of the hold capacitors alone.
 
 **Hold reset.** After the share each side holds the mean of one signal and one reference sample:
 after a held one the two signal capacitors sit within about 10 mV of each other, after a held zero
@@ -145,9 +145,9 @@ Cycle at 100 MHz, tt
    * - about 1.0 to 2.5 ns
      - the race trips, CON falls, the lines float
    * - 5.0 ns
-     - falling edge: the comparator's switches open, receivers and comparator fire; at the end
-       of a trial code's third cycle the logic reads dec and sets the next code, which the
-       detector's code latches pass at once
+     - falling edge: the comparator's switches open, receivers and comparator fire; in a trial
+       code's third cycle the logic reads dec and sets the next code, which the detector's code
+       latches pass at once
    * - about 6.3 ns
      - eq rises at the near end, the ties close
    * - about 6.8 ns

@@ -160,8 +160,8 @@ cycle before.
 searches from code 8: first with lane 0 driving ones, then zeros with the reference swapped and
 the decision inverted. The final code is the mean of the two, rounded up. The logic acts on the
 falling edge of its clock. Each bit takes three cycles: the trial code is driven in all three,
-and the logic reads the decision at the falling edge that ends the third, one cycle after the
-trial code's second sample and half a cycle after that sample's window has closed. The decision
+and the logic reads the decision at the falling edge in the middle of the third, one cycle after
+the trial code's second sample and half a cycle after that sample's window has closed. The decision
 it reads is then the second sample's, or the first's when the second did not resolve in its
 window, so a comparator slow to decide at ss_cold still reports the trial code. While rst_n is
 low the code is 0, so that no leg node floats at power-up; the first falling edge after the
