@@ -722,7 +722,7 @@ with about 1 mV between its held sides), so the second sample's decision reached
 1.2 ns after that edge, and the logic took the first sample's decision or, when that one had not
 resolved in its window, the previous trial code's. The first trial, code 8, kept its bit on its
 first sample, 320.7 mV, taken while the detector's taps were still settling (their difference fell
-from 175 to 166.5 mV over the first 100 ns); its second sample, 308.8 mV, went against it too late.
+from 175 to 166.5 mV over the first 130 ns); its second sample, 308.8 mV, went against it too late.
 
 Attempts, trim at ss_cold with the settled sweep, extracted cells, scratch:
 
@@ -730,13 +730,14 @@ Attempts, trim at ss_cold with the settled sweep, extracted cells, scratch:
    code set at the first falling edge after the release: the first trial moved a cycle earlier,
    its first two samples read 327.1 and 312.8 mV, and the comparator found both above its trip
    (the second at the end of its window), so the ones search kept code 8. Code 7 against 5.
-2. The tap divider's resistors a quarter as long (written into the extracted netlist, with the
-   rising-edge logic and with the logic of 1): the taps settle within a few cycles and the
-   calibration ended at 8 against 7 at ss_cold (12 against 13 at tt, 15 against 15 at ff_hot).
-   But the divider then leaves the taps nearer their unloaded values, and every code's settled
-   swing rose, by 4 to 13 mV at ss_cold, 10 to 25 mV at tt and 17 to 40 mV at ff_hot (code 15 at
-   ff_hot 341 against 323 mV). That would move every calibrated swing and the strong end towards
-   or past the limit; it was not run there, and it was left out as more than the fault calls for.
+2. The tap divider's resistors a quarter as long (written into the extracted netlist; at ss_cold
+   with the rising-edge logic and with the logic of 1, at tt and ff_hot with the logic of 1): the
+   taps' difference settled within about 50 ns instead of some 130 ns, to the same 167 mV at
+   ss_cold, and the calibration ended at 8 against 7 at ss_cold (12 against 13 at tt, 15 against
+   15 at ff_hot). But every code's settled swing rose, by 4 to 13 mV at ss_cold, 10 to 25 mV at tt
+   and 17 to 40 mV at ff_hot (code 15 at ff_hot 341 against 323 mV), which is not traced. That
+   would move every calibrated swing and the strong end towards or past the limit; it was not run
+   there, and it was left out as more than the fault calls for.
 3. As 1, but the first falling edge after the release only arms the logic and the second sets
    code 8, so that each trial code is driven in the same cycles as before: code 6 against 5 at
    ss_cold, 10 against 10 at tt and 15 against 15 at ff_hot; at ss_cold with half the load 15
